@@ -1,0 +1,67 @@
+# rubvco build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLIST_DIR := build/netlist
+LEAF_CELLS := rubvco_core rubvco_bias rubvco_bank rubvco_buffer rubvco_cmldiv rubvco_cml2cmos rubvco_tspc
+NETLISTS := $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
+
+.PHONY: all netlists clean test top sim
+
+all: netlists cosim
+
+# tests of the measurement scripts and the self-test logic
+test: test-measure test-rtl
+
+# the whole circuit at typical
+top: netlists cosim
+	signoff sim signoff/rubvco.toml top --corner tt
+
+# one bench at one corner: make sim BENCH=sweep CORNER=ss_cold
+BENCH ?= top
+CORNER ?= tt
+sim: netlists cosim
+	signoff sim signoff/rubvco.toml $(BENCH) --corner $(CORNER)
+
+netlists: $(NETLISTS)
+
+# netlist a leaf schematic as a subcircuit
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST_DIR) -N $*.spice $<
+	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+clean:
+	rm -rf build
+
+# self-test logic
+
+SELFTEST_RTL := rtl/rubvco_selftest.sv rtl/rubvco_selftest_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/rubvco_selftest_cosim.so
+
+.PHONY: cosim test-rtl lint-rtl
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after the first .v source and ignores .sv, so
+# the wrapper is linked in under a .v name.
+$(COSIM_LIB): $(SELFTEST_RTL)
+	@mkdir -p $(COSIM_DIR)
+	rm -rf $(COSIM_DIR)/rubvco_selftest_cosim_obj_dir $@
+	ln -sf $(CURDIR)/rtl/rubvco_selftest_cosim.sv $(COSIM_DIR)/rubvco_selftest_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module rubvco_selftest_cosim \
+		$(CURDIR)/rtl/rubvco_selftest.sv rubvco_selftest_cosim.v
+	@test -s $@
+
+lint-rtl:
+	verilator --lint-only -Wall --top-module rubvco_selftest_cosim $(SELFTEST_RTL)
+
+test-rtl:
+	tests/test_selftest_rtl.sh
+
+# measurement scripts
+.PHONY: test-measure
+
+test-measure:
+	python3 tests/test_measure.py

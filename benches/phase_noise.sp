@@ -1,0 +1,66 @@
+rubvco phase noise, Leeson-form estimate
+.include ../spice/rubvco_tank.spice
+.include ../build/netlist/rubvco_bias.spice
+.include ../build/netlist/rubvco_buffer.spice
+.include macro_harness_tank.spice
+.param vdd=1.8 vtune_mv=200 code=0 enable=0 kick=0 drive=1
+
+* enable through the logic output impedance
+Ven en_src 0 {vdd*enable}
+Ren en_src en 1k
+
+* differential test current into the primary for the impedance sweep
+Itest tank_n tank_p dc 0 ac {drive} pulse(0 {1m*kick} 0.5n 20p 20p 100p 1)
+
+* enabled replica core into an AC short, for its noise current
+Xreplica replica_p replica_n bias_tail replica_en b2 b1 vdd 0 rubvco_core
+Vreplica_en replica_en 0 {vdd}
+Vshort_p vdd replica_p 0
+Vshort_n vdd replica_n 0
+Hsense_p sense mid Vshort_p 0.5
+Hsense_n mid 0 Vshort_n -0.5
+Rsense sense 0 1e12
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+foreach code 0 7
+  foreach mv 200 1400
+    alterparam code=$code
+    alterparam vtune_mv=$mv
+
+    * impedance with the core disabled and every load in place
+    alterparam enable=0
+    alterparam kick=0
+    reset
+    ac lin 3001 1.5e9 4e9
+    let zre = real(v(tank_p) - v(tank_n))
+    let zim = imag(v(tank_p) - v(tank_n))
+    wrdata pn_{$code}_{$mv}_ac.txt zre zim
+    destroy all
+
+    * noise current of the enabled core
+    * .noise needs an input source with an AC value. Itest serves as that
+    * reference, and only the output noise is used.
+    alterparam enable=1
+    reset
+    noise v(sense) Itest lin 301 1.5e9 4.5e9
+    setplot noise1
+    let si = onoise_spectrum
+    wrdata pn_{$code}_{$mv}_noise.txt si
+    destroy all
+
+    * running oscillator
+    alterparam kick=1
+    reset
+    tran 5p 60n
+    let tank_p = v(tank_p)
+    let tank_n = v(tank_n)
+    wrdata pn_{$code}_{$mv}_tran.txt tank_p tank_n
+    echo "phase noise point code $code vtune $mv done"
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+rubvco band and tuning sweep
+.include ../spice/rubvco.spice
+.include macro_harness.spice
+.include band_bits.spice
+.param vdd=1.8 vtune_mv=200 code=0 kick_normal=1 kick_upper=0
+
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Xdut vdd 0 ibias vtune en b0 b1 b2 lo_p lo_n clk_div rubvco
+
+* counter clock input
+Xclock_load clk_div 0 0 vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_2
+Cclk_div clk_div 0 10f
+Cclk_buffered clk_buffered 0 10f
+
+* start-up kicks
+* The normal kick is a 1 mA, 100 ps pulse into the primary. The upper-mode
+* kick drives the primary and the secondary in antiphase at 7.5 GHz for
+* 2 ns, which is the shape of the upper mode.
+Ikick_normal xdut.tank_n xdut.tank_p pulse(0 {1m*kick_normal} 0.5n 20p 20p 100p 1)
+Bkick_primary xdut.tank_n xdut.tank_p I = {5m*kick_upper}*sin(6.2832*7.5e9*time)*(time > 0.5n)*(time < 2.5n)
+Bkick_secondary xdut.xtank.sec_p xdut.xtank.sec_n I = {5m*kick_upper}*sin(6.2832*7.5e9*time)*(time > 0.5n)*(time < 2.5n)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+foreach kick 1 2
+  if $kick = 1
+    set start = diff
+    set codes = ( 0 1 2 3 4 5 6 7 )
+    set tunes = ( 200 1400 )
+    alterparam kick_normal=1
+    alterparam kick_upper=0
+  else
+    set start = upper
+    set codes = ( 0 7 )
+    set tunes = ( 1400 )
+    alterparam kick_normal=0
+    alterparam kick_upper=1
+  end
+  foreach code $codes
+    foreach mv $tunes
+      alterparam code=$code
+      alterparam vtune_mv=$mv
+      reset
+      tran 5p 80n
+      let tank_p = v(xdut.tank_p)
+      let tank_n = v(xdut.tank_n)
+      let lo_p = v(lo_p)
+      let lo_n = v(lo_n)
+      let clk_div = v(clk_div)
+      let ox_var_p = v(xdut.xtank.sec_p)
+      let ox_var_n = v(xdut.xtank.sec_n)
+      let ox_pair_gd = v(xdut.tank_p) - v(xdut.tank_n)
+      let ox_pair_gs = v(xdut.tank_n) - v(xdut.xtank.xcore.common)
+      let ox_switch0_a = v(xdut.xtank.xbank.g0) - v(xdut.xtank.xbank.a0)
+      let ox_switch0_c = v(xdut.xtank.xbank.g0) - v(xdut.xtank.xbank.c0)
+      let ox_switch2_a = v(xdut.xtank.xbank.g2) - v(xdut.xtank.xbank.a2)
+      let ox_switch2_c = v(xdut.xtank.xbank.g2) - v(xdut.xtank.xbank.c2)
+      wrdata sweep_{$code}_{$mv}_{$start}.txt tank_p tank_n lo_p lo_n clk_div ox_var_p ox_var_n ox_pair_gd ox_pair_gs ox_switch0_a ox_switch0_c ox_switch2_a ox_switch2_c
+      echo "sweep point code $code vtune $mv start $start done"
+      destroy all
+    end
+  end
+end
+.endc
+.end

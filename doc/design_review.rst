@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of rubvco was reviewed before design work by reviewers who had no
+part in it. They worked concrete cases through the plan by hand with the
+kit's model parameters and ran no circuit simulation. A second reading of the
+plan and the specification added one more case (row 10). The table below
+keeps every fault that was shown, its fix, and the bench or test that now
+covers it. Figures named in the last column come from the schematic unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - The upper tank mode (near 7 GHz) nearly starts at code 7, vtune
+       1.4 V, because the primary capacitance is too small for a 14 dB
+       wanted-to-upper impedance ratio.
+     - high
+     - The primary carries a fixed MIM capacitor in the core, and the pair
+       is sized for a loop gain of at least 2 in the wanted mode and at most
+       0.6 in the upper mode at every code and tuning end.
+     - ``modes`` bench (project rows ``loop_gain_wanted`` and
+       ``loop_gain_upper``). ``sweep`` starts codes 0 and 7 with a kick in
+       the upper-mode shape and counts ``wrong_mode``.
+   * - 2
+     - The plan's amplitude formula was twice too large for a switching
+       pair, which would put the model's signal power and varactor
+       capacitance off.
+     - medium
+     - The budgets use (2/pi) Itail Rp. The model, which carries the rest
+       of the fix, is not built yet.
+     - Largest and least amplitude of ``sweep`` (project rows
+       ``amplitude_max`` and ``amplitude_min``). The model unit test is open
+       and listed in signoff/pending.
+   * - 3
+     - A DC-coupled CML-to-CMOS converter puts its input pair in triode.
+     - medium
+     - The converter input is AC-coupled and rebiased, and every stacked
+       prescaler device keeps Vds - Vdsat of at least 50 mV.
+     - ``prescaler_op`` bench (project row ``prescaler_headroom``), and the
+       division ratio at every ``sweep`` point (project row
+       ``division_everywhere``).
+   * - 4
+     - The amplitude falls by half from code 0 to code 7 with a fixed tail,
+       and the off bank switches and the varactors can see more than 2.0 V
+       across a gate oxide.
+     - high
+     - Amplitude window of 0.6 to 1.3 V over all codes, oxide budget of
+       2.0 V, and the off bank switches biased near vdd/2 through their
+       bias resistors. A fixed tail cannot hold the window over the codes
+       and corners, so b1 and b2 steer boost current into the pair: 2.75,
+       3.25, 4.0 and 4.5 mA for codes 0 and 1, 2 and 3, 4 and 5, 6 and 7.
+     - ``sweep`` prints the largest and least primary amplitude and the
+       largest voltage across any oxide of the tank (project rows
+       ``amplitude_max``, ``amplitude_min`` and ``oxide_max``).
+   * - 5
+     - With the short gate one count is 80 MHz, more than a band step, so a
+       strict fall of the counts cannot be promised.
+     - low
+     - Pass is to be judged with the long gate only, with short_gate
+       latched when a test starts. The latch is built; the pass rules are
+       not built yet.
+     - Open: the logic bench around the model is not built. The latch is
+       exercised by tests/test_selftest_rtl.sh.
+   * - 6
+     - A dead band reads 0 and a band in the upper mode reads far above the
+       high limit, and both could pass. With a static input the first CML
+       stage could free-run and give a plausible count.
+     - high
+     - The pass rules are to hold every long-gate count inside 640 to 1440
+       (not built yet). The first CML stage carries a built-in input
+       offset, so a static input holds it still.
+     - ``top`` counts clk_div edges after en falls (project row
+       ``clk_div_static_en_low``). The pass-window cases of the logic bench
+       are open and listed in signoff/pending.
+   * - 7
+     - An enable switch under the tail pulls the tail's inversion charge
+       from the bias filter, and the filter's long RC recovers it long
+       after the start-up limit.
+     - high
+     - The enable steers the tail current between the pair and a dummy
+       branch to vdd, so the tail stays in saturation and its gate does not
+       move.
+     - ``startup`` starts from an operating point with en low, uses a real
+       en edge, runs five filter time constants and prints ``settle_ns``
+       and the tail-gate droop.
+   * - 8
+     - At the fast corner, code 0 can push clk_div above the clock that the
+       logic is timed at, and division was planned only at mid band.
+     - medium
+     - ``sweep`` carries the whole prescaler and checks division at every
+       point. The flow is to time clk_div at 190 MHz (not built yet).
+     - ``sweep`` (project row ``division_everywhere``). The flow rows are
+       open and listed in signoff/pending.
+   * - 9
+     - The kit's MIM corners move the unit capacitance by about 12%, which
+       the planned corner margin did not cover.
+     - high
+     - The union of bands at tt is aimed at 2.17 to 2.76 GHz, so that a
+       5.5% shift still covers 2.30 to 2.60 GHz.
+     - ``sweep`` coverage rows at tt, ss_cold and ff_hot and their
+       mismatch rows. The crossing runs outside CI are not done yet.
+   * - 10
+     - A dead band can still clock the counter. The converter is AC-coupled,
+       so with a still input its two inputs decay to one bias, its
+       high-gain stage idles near the inverter threshold and device noise
+       (absent from a transient) toggles it near 550 MHz, which reads a
+       count of about 880.
+     - high
+     - The converter's input rebias carries a deliberate offset, well above
+       its mismatch and noise and well below the CML swing, so a still input
+       parks its output at a rail.
+     - ``prescaler_op`` finds the converter's trip point with a DC sweep
+       and prints how far the parked input sits beyond it and the parked
+       output level, in eight fixed-seed mismatch samples (project rows
+       ``converter_parked_margin``, at least 30 mV, and
+       ``converter_parked_output``). ``top`` shows that a running divider
+       still toggles the converter.
+
+Cases worked through and found sound by the reviewers (power, switch
+on-resistance against tank Q, band overlap, buffer swing, phase noise by the
+Leeson method, varactor polarity, DC headroom of the core and the latch
+stack, long-gate resolution, the count crossing and the CI load) were hand
+calculations. Each is checked again by the bench that holds its figure.

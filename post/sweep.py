@@ -1,0 +1,91 @@
+# Band sweep figures
+
+import numpy as np
+
+import measure
+
+CODES = range(8)
+TUNING_MV = (200, 1400)
+UPPER_POINTS = ((0, 1400), (7, 1400))
+COLUMNS = ("time", "tank_p", "tank_n", "lo_p", "lo_n", "clk_div")
+TARGET_GHZ = 2.45
+UPPER_MODE_HZ = 4.5e9
+DEAD_AMPLITUDE_V = 0.05
+DIVIDE_RATIO = 16
+
+
+def measure_point(folder, code, millivolts, start_kind):
+    label = f"{code}_{millivolts}_{start_kind}"
+    table = measure.read_table(folder, f"sweep_{label}.txt", COLUMNS, prefix="ox_")
+    time = table["time"]
+    start, stop = measure.last_half(time)
+    tank = table["tank_p"] - table["tank_n"]
+    lo = table["lo_p"] - table["lo_n"]
+    point = {"label": label, "code": code, "mv": millivolts, "kind": start_kind}
+
+    # measure the primary amplitude and mode
+    point["amplitude"] = measure.amplitude(time, tank, start, stop)
+    point["lo_vpp"] = measure.peak_to_peak(time, lo, start, stop)
+    point["oxide"] = max(float(np.max(np.abs(table[name]))) for name in table if name.startswith("ox_"))
+    point["frequency"] = None
+    if point["amplitude"] >= DEAD_AMPLITUDE_V:
+        point["frequency"] = measure.frequency(time, tank, start, stop, what=f"{label} tank")
+    point["wrong_mode"] = point["frequency"] is None or point["frequency"] > UPPER_MODE_HZ
+
+    # Check division only in the intended mode. A dead or upper-mode point is already
+    # counted in wrong_mode, and its clk_div may be static.
+    point["div_error"] = None
+    if not point["wrong_mode"]:
+        clock = table["clk_div"]
+        inside = (time >= start) & (time <= stop)
+        level = 0.5 * float(np.max(clock[inside]))
+        divided = measure.frequency(time, clock, start, stop, level=level, what=f"{label} clk_div")
+        point["div_error"] = abs(point["frequency"] / divided - DIVIDE_RATIO)
+    return point
+
+
+def run(folder):
+    # measure every point
+    requests = [(code, mv, "diff") for code in CODES for mv in TUNING_MV]
+    requests += [(code, mv, "upper") for code, mv in UPPER_POINTS]
+    measure.progress(f"sweep: measuring {len(requests)} records in {folder}")
+    points = [measure_point(folder, *request) for request in requests]
+    normal = [point for point in points if point["kind"] == "diff"]
+
+    # Build the band union only from codes with both tuning ends in mode, so that a dead
+    # or upper-mode band leaves a gap instead of stopping the measurement.
+    intervals = []
+    for code in CODES:
+        ends = [point for point in normal if point["code"] == code]
+        if any(point["wrong_mode"] for point in ends):
+            measure.progress(f"sweep: code {code} left out of the band union")
+            continue
+        intervals.append([point["frequency"] / 1e9 for point in ends])
+    low_edge, high_edge = measure.band_union(intervals, TARGET_GHZ)
+
+    figures = [
+        ("low_edge_ghz", low_edge),
+        ("high_edge_ghz", high_edge),
+        ("buffer_vpp", min(point["lo_vpp"] for point in normal)),
+        ("wrong_mode", sum(point["wrong_mode"] for point in points)),
+    ]
+    errors = [point["div_error"] for point in points if point["div_error"] is not None]
+    if errors:
+        figures.append(("div_error", max(errors)))
+    figures += [
+        ("amp_max_v", max(point["amplitude"] for point in normal)),
+        ("amp_min_v", min(point["amplitude"] for point in normal)),
+        ("oxide_max_v", max(point["oxide"] for point in points)),
+    ]
+
+    # list every point
+    for point in points:
+        if point["frequency"] is None:
+            measure.progress(f"sweep: f_{point['label']} undefined, no oscillation")
+        else:
+            figures.append((f"f_{point['label']}", point["frequency"] / 1e9))
+    return figures
+
+
+if __name__ == "__main__":
+    measure.main(run)

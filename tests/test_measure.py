@@ -1,0 +1,573 @@
+# Measurement script tests
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "post"))
+
+import measure  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+ROOM_KELVIN = 300.15
+
+
+# waveform helpers
+
+def uneven_time(stop, step, seed):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5 * step, 1.5 * step, int(1.2 * stop / step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def cmos_clock(time, frequency, high, phase=0.0):
+    # Clip a steep sine so that each rising half-level crossing is known exactly.
+    return high * np.clip(0.5 + 10.0 * np.sin(2 * np.pi * frequency * time + phase), 0.0, 1.0)
+
+
+def clock_rising_times(frequency, phase, start, stop):
+    first = math.ceil((start * frequency + phase / (2 * np.pi)) - 1e-12)
+    last = math.floor(stop * frequency + phase / (2 * np.pi))
+    return [(n - phase / (2 * np.pi)) / frequency for n in range(first, last + 1)]
+
+
+def logic(time, events, high, edge=50e-12):
+    # Build a logic waveform from (time, level) events with linear edges.
+    points_time = [time[0]]
+    points_level = [high * events[0][1] if events and events[0][0] <= time[0] else 0.0]
+    level = points_level[0]
+    for when, value in events:
+        if when <= time[0]:
+            continue
+        points_time += [when - edge / 2, when + edge / 2]
+        points_level += [level, high * value]
+        level = high * value
+    points_time.append(time[-1] + edge)
+    points_level.append(level)
+    return np.interp(time, points_time, points_level)
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[column] for column in names])
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="% .15e")
+
+
+def run_script(script, folder=None, environment=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment or {})
+    command = [sys.executable, os.path.join(ROOT, "post", script)]
+    if folder is not None:
+        command.append(folder)
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, f"exit {result.returncode}: {result.stderr.strip()}"
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def assert_fails(result):
+    assert result.returncode != 0, f"expected a failure, got figures {result.stdout.strip()}"
+    assert result.stderr.strip(), "failure without a message"
+    assert not result.stdout.strip(), f"figures printed on failure: {result.stdout.strip()}"
+
+
+def close(value, expected, tolerance):
+    assert abs(value - expected) <= tolerance, f"{value} differs from {expected} by more than {tolerance}"
+
+
+# library
+
+def test_frequency_and_amplitude_of_uneven_sine():
+    time = uneven_time(40e-9, 10e-12, 1)
+    signal = 0.5 * np.sin(2 * np.pi * 2.4e9 * time + 0.3)
+    start, stop = measure.last_half(time)
+    close(measure.frequency(time, signal, start, stop) / 2.4e9, 1.0, 1e-5)
+    close(measure.amplitude(time, signal, start, stop), 0.5, 0.01)
+
+
+def test_rising_crossings_not_falling():
+    time = uneven_time(20e-9, 5e-12, 2)
+    clock = cmos_clock(time, 150e6, 1.8, phase=1.0)
+    found, _ = measure.crossings(time, clock, 0.9)
+    expected = clock_rising_times(150e6, 1.0, time[0], time[-1])
+    assert len(found) == len(expected)
+    close(float(np.max(np.abs(found - expected))), 0.0, 1e-12)
+
+
+def test_clock_at_sixteenth():
+    time = uneven_time(60e-9, 8e-12, 3)
+    tank = np.sin(2 * np.pi * 2.4e9 * time)
+    clock = cmos_clock(time, 2.4e9 / 16, 1.8, phase=0.7)
+    start, stop = measure.last_half(time)
+    ratio = measure.frequency(time, tank, start, stop) / measure.frequency(time, clock, start, stop, level=0.9)
+    close(ratio, 16.0, 1e-4)
+
+
+def test_band_union_orders():
+    bands = [(2.95 - 0.1 * code, 2.79 - 0.1 * code) for code in range(8)]
+    expected = (2.09, 2.95)
+    shuffled = [bands[index] for index in (5, 2, 7, 0, 3, 6, 1, 4)]
+    ascending = [tuple(reversed(pair)) if index % 2 else pair for index, pair in enumerate(shuffled)]
+    for order in (bands, bands[::-1], shuffled, ascending):
+        low, high = measure.band_union(order, 2.45)
+        close(low, expected[0], 1e-12)
+        close(high, expected[1], 1e-12)
+
+
+def test_band_union_gap_shrinks():
+    bands = [(2.95 - 0.1 * code, 2.79 - 0.1 * code) for code in range(8)]
+    bands[6] = (2.28, 2.15)
+    low, high = measure.band_union(bands, 2.45)
+    close(low, 2.29, 1e-12)
+    close(high, 2.95, 1e-12)
+
+
+def test_band_union_touching_bands_merge():
+    low, high = measure.band_union([(2.5, 2.7), (2.3, 2.5)], 2.45)
+    assert (low, high) == (2.3, 2.7)
+
+
+def test_band_union_without_target_fails():
+    try:
+        measure.band_union([(2.5, 2.7), (2.1, 2.4)], 2.45)
+    except measure.MeasureError:
+        return
+    raise AssertionError("union without 2.45 GHz was accepted")
+
+
+def test_time_average_uneven():
+    time = uneven_time(100e-9, 20e-12, 4)
+    values = 8e-3 + 4e-3 * np.sin(2 * np.pi * 150e6 * time)
+    close(measure.time_average(time, values, 10e-9, 10e-9 + 10 / 150e6), 8e-3, 1e-7)
+
+
+# sweep
+
+SWEEP_POINTS = [(code, mv, "diff") for code in range(8) for mv in (200, 1400)] + [(0, 1400, "upper"), (7, 1400, "upper")]
+
+
+def sweep_frequency(code, millivolts):
+    high = 2.95e9 - 0.1e9 * code
+    # Odd codes tune upwards with vtune to exercise both orders.
+    if code % 2:
+        return high - 0.16e9 if millivolts == 200 else high
+    return high if millivolts == 200 else high - 0.16e9
+
+
+def write_sweep(folder, lo_peak, frequency=sweep_frequency, tank_peak=None, ratio=None, oxide=None):
+    for index, (code, millivolts, kind) in enumerate(SWEEP_POINTS):
+        time = uneven_time(40e-9, 5e-12, 100 + index)
+        f = frequency(code, millivolts)
+        phase = 0.1 * index
+        wave = np.sin(2 * np.pi * f * time + phase)
+        amplitude = tank_peak(code, millivolts, kind) if tank_peak else 0.6 + 0.05 * code
+        buffer = lo_peak(code, millivolts, kind)
+        divide = ratio(code, millivolts, kind) if ratio else 16
+        stress = oxide(code, millivolts, kind) if oxide else 1.2
+        write_table(folder, f"sweep_{code}_{millivolts}_{kind}.txt", {
+            "time": time,
+            "tank_p": 1.8 + 0.5 * amplitude * wave,
+            "tank_n": 1.8 - 0.5 * amplitude * wave,
+            "lo_p": 0.9 + 0.5 * buffer * wave,
+            "lo_n": 0.9 - 0.5 * buffer * wave,
+            "clk_div": cmos_clock(time, f / divide, 1.8, phase=0.5),
+            "ox_var_p": stress * wave,
+            "ox_bank": 0.3 + 0.0 * time,
+        })
+
+
+def test_sweep_known_answer():
+    for worst_code in (0, 7):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(folder, lambda code, mv, kind: 0.35 if (code, mv, kind) == (worst_code, 200, "diff") else 0.5,
+                        oxide=lambda code, mv, kind: -1.9 if kind == "upper" else 1.2)
+            values = figures(run_script("sweep.py", folder))
+        close(values["low_edge_ghz"], 2.09, 1e-4)
+        close(values["high_edge_ghz"], 2.95, 1e-4)
+        close(values["buffer_vpp"], 0.7, 0.01)
+        close(values["wrong_mode"], 0, 0)
+        assert values["div_error"] < 1e-3
+        close(values["amp_max_v"], 0.95, 0.01)
+        close(values["amp_min_v"], 0.6, 0.01)
+        close(values["oxide_max_v"], 1.9, 0.01)
+        close(values["f_3_200_diff"], 2.49, 1e-4)
+        close(values["f_3_1400_diff"], 2.65, 1e-4)
+        close(values["f_4_1400_diff"], 2.39, 1e-4)
+
+
+def test_sweep_wrong_mode_dead_band_and_division():
+    def tank_peak(code, millivolts, kind):
+        return 0.02 if (code, millivolts, kind) == (3, 200, "diff") else 0.8
+
+    def ratio(code, millivolts, kind):
+        return 15 if (code, millivolts, kind) == (5, 200, "diff") else 16
+
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5, tank_peak=tank_peak, ratio=ratio)
+        # Replace the upper-mode start of code 7 with a 7 GHz record.
+        time = uneven_time(40e-9, 3e-12, 999)
+        wave = np.sin(2 * np.pi * 7.0e9 * time)
+        write_table(folder, "sweep_7_1400_upper.txt", {
+            "time": time, "tank_p": 1.8 + 0.2 * wave, "tank_n": 1.8 - 0.2 * wave,
+            "lo_p": 0.9 + 0.1 * wave, "lo_n": 0.9 - 0.1 * wave,
+            "clk_div": cmos_clock(time, 7.0e9 / 16, 1.8), "ox_var_p": wave,
+        })
+        values = figures(run_script("sweep.py", folder))
+    close(values["wrong_mode"], 2, 0)
+    close(values["high_edge_ghz"], 2.55, 1e-4)
+    close(values["low_edge_ghz"], 2.09, 1e-4)
+    close(values["div_error"], 1.0, 1e-3)
+    close(values["amp_min_v"], 0.02, 0.002)
+    assert "f_3_200_diff" not in values
+    close(values["f_7_1400_upper"], 7.0, 1e-3)
+
+
+def test_sweep_union_without_target_fails():
+    def frequency(code, millivolts):
+        return sweep_frequency(code, millivolts) + (0.2e9 if code < 5 else -0.03e9)
+
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5, frequency=frequency)
+        assert_fails(run_script("sweep.py", folder))
+
+
+# startup
+
+def startup_envelope(shape):
+    if shape == "ramp":
+        return [0.0, 100e-9, 170e-9], [0.0, 1.0, 1.0]
+    return [0.0, 40e-9, 50e-9, 60e-9, 70e-9, 170e-9], [0.0, 0.95, 0.85, 0.85, 1.0, 1.0]
+
+
+def write_startup(folder, code, shape, droop, seed):
+    edge = 20e-9
+    time = uneven_time(190e-9, 5e-12, seed)
+    enable = np.interp(time, [0, edge - 25e-12, edge + 25e-12, 1], [0, 0, 1.8, 1.8])
+    points, levels = startup_envelope(shape)
+    envelope = 0.6 * np.interp(time - edge, points, levels)
+    wave = envelope * np.sin(2 * np.pi * 2.4e9 * time) + 1e-3
+    tail = 0.73 + 0.03 * np.exp(-((time - 8e-9) / 1e-9) ** 2)
+    tail += droop * np.exp(-((time - edge - 5e-9) / 2e-9) ** 2)
+    write_table(folder, f"startup_{code}.txt", {
+        "time": time, "tank_p": 1.8 + 0.5 * wave, "tank_n": 1.8 - 0.5 * wave, "en": enable, "bias_tail": tail,
+    })
+
+
+def test_startup_known_answer_both_orders():
+    for shapes, droops in ((("ramp", "dip"), (-12e-3, 5e-3)), (("dip", "ramp"), (5e-3, -12e-3))):
+        with tempfile.TemporaryDirectory() as folder:
+            write_startup(folder, 0, shapes[0], droops[0], 10)
+            write_startup(folder, 7, shapes[1], droops[1], 11)
+            values = figures(run_script("startup.py", folder))
+        expected = {"ramp": 90.0, "dip": 63.333}
+        close(values["settle_ns"], 90.0, 0.6)
+        close(values["settle_ns_0"], expected[shapes[0]], 0.6)
+        close(values["settle_ns_7"], expected[shapes[1]], 0.6)
+        close(values["final_v_0"], 0.6, 0.005)
+        close(values["final_v_7"], 0.6, 0.005)
+        close(values["droop_mv"], 12.0, 0.05)
+        close(values["droop_mv_0"], abs(droops[0]) * 1e3, 0.05)
+
+
+def test_startup_never_enabled_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_startup(folder, 0, "ramp", 0.0, 12)
+        write_startup(folder, 7, "ramp", 0.0, 13)
+        path = os.path.join(folder, "startup_7.txt")
+        lines = open(path).read().splitlines()
+        header = lines[0].split()
+        column = header.index("en")
+        rows = []
+        for line in lines[1:]:
+            fields = line.split()
+            fields[column] = "0"
+            rows.append(" ".join(fields))
+        open(path, "w").write("\n".join([lines[0]] + rows) + "\n")
+        assert_fails(run_script("startup.py", folder))
+
+
+# phase noise
+
+def write_phase_noise_point(folder, label, amplitude, resistance, quality, factor, oscillation, seed):
+    frequency = np.linspace(1.0e9, 4.0e9, 3001)
+    impedance = resistance / (1 + 1j * quality * (frequency / oscillation - oscillation / frequency))
+    write_table(folder, f"pn_{label}_ac.txt", {"frequency": frequency, "zre": impedance.real, "zim": impedance.imag})
+    noise_frequency = np.linspace(1.0e9, 4.0e9, 301)
+    density = math.sqrt((factor - 1) * 4 * BOLTZMANN * ROOM_KELVIN / resistance)
+    write_table(folder, f"pn_{label}_noise.txt", {"frequency": noise_frequency, "si": density + 0 * noise_frequency})
+    time = uneven_time(20e-9, 2e-12, seed)
+    wave = 0.5 * amplitude * np.sin(2 * np.pi * oscillation * time)
+    write_table(folder, f"pn_{label}_tran.txt", {"time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave})
+
+
+def leeson(amplitude, resistance, quality, factor, oscillation, kelvin=ROOM_KELVIN):
+    power = amplitude ** 2 / (2 * resistance)
+    return 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (1 + (oscillation / (2 * quality * 1e6)) ** 2))
+
+
+def test_leeson_known_answer():
+    # Typed result for V = 0.67 V, Rp = 264 ohm, QL = 8, F = 3, f0 = 2.2 GHz at 300.15 K.
+    close(leeson(0.67, 264, 8, 3, 2.2e9), -122.573, 0.001)
+    with tempfile.TemporaryDirectory() as folder:
+        for seed, label in enumerate(("0_200", "0_1400")):
+            write_phase_noise_point(folder, label, 1.2, 555, 9, 3, 2.8e9, seed)
+        write_phase_noise_point(folder, "7_200", 0.8, 264, 8, 3, 2.4e9, 5)
+        write_phase_noise_point(folder, "7_1400", 0.67, 264, 8, 3, 2.2e9, 6)
+        values = figures(run_script("phase_noise.py", folder))
+    close(values["pn_7_200"], leeson(0.8, 264, 8, 3, 2.4e9), 0.05)
+    close(values["pn_7_1400"], -122.573, 0.05)
+    close(values["pn_1mhz_dbc"], -122.573, 0.05)
+    close(values["rp_7_1400"], 264, 0.01)
+    close(values["ql_7_1400"], 8, 0.01)
+    close(values["noise_factor_7_1400"], 3, 0.01)
+    close(values["f_7_1400"], 2.2, 1e-5)
+    close(values["ps_mw_7_1400"], 0.67 ** 2 / 528 * 1e3, 0.01)
+    close(values["ql_0_200"], 9, 0.01)
+
+
+def test_phase_noise_worst_other_order():
+    with tempfile.TemporaryDirectory() as folder:
+        write_phase_noise_point(folder, "0_200", 0.3, 555, 9, 3, 2.8e9, 1)
+        write_phase_noise_point(folder, "0_1400", 1.2, 555, 9, 3, 2.6e9, 2)
+        write_phase_noise_point(folder, "7_200", 0.7, 264, 8, 3, 2.4e9, 3)
+        write_phase_noise_point(folder, "7_1400", 0.67, 264, 8, 3, 2.2e9, 4)
+        values = figures(run_script("phase_noise.py", folder))
+    expected = leeson(0.3, 555, 9, 3, 2.8e9)
+    assert expected > leeson(0.67, 264, 8, 3, 2.2e9)
+    close(values["pn_1mhz_dbc"], expected, 0.05)
+    close(values["pn_0_200"], expected, 0.05)
+
+
+def test_phase_noise_uses_signoff_temperature():
+    with tempfile.TemporaryDirectory() as folder:
+        for seed, label in enumerate(("0_200", "0_1400", "7_200", "7_1400")):
+            write_phase_noise_point(folder, label, 0.67, 264, 8, 3, 2.2e9, seed)
+        values = figures(run_script("phase_noise.py", folder, {"SIGNOFF_TEMP": "-40"}))
+    kelvin = 233.15
+    factor = 1 + 2 * ROOM_KELVIN / kelvin
+    close(values["noise_factor_7_1400"], factor, 0.01)
+    close(values["pn_1mhz_dbc"], leeson(0.67, 264, 8, factor, 2.2e9, kelvin), 0.05)
+
+
+# pushing
+
+def write_push(folder, millivolts, frequency, seed):
+    time = uneven_time(30e-9, 5e-12, seed)
+    wave = 0.4 * np.sin(2 * np.pi * frequency * time + seed)
+    write_table(folder, f"push_{millivolts}.txt", {"time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave})
+
+
+def test_pushing_both_signs():
+    for low_frequency, high_frequency in ((2.4400e9, 2.4425e9), (2.4425e9, 2.4400e9)):
+        with tempfile.TemporaryDirectory() as folder:
+            write_push(folder, 1750, low_frequency, 1)
+            write_push(folder, 1850, high_frequency, 2)
+            values = figures(run_script("pushing.py", environment={"SIGNOFF_DIR": folder}))
+        close(values["mhz_per_v"], 25.0, 0.1)
+        close(values["f_1750"], low_frequency / 1e9, 1e-6)
+        close(values["f_1850"], high_frequency / 1e9, 1e-6)
+
+
+def test_pushing_one_record_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_push(folder, 1750, 2.44e9, 1)
+        assert_fails(run_script("pushing.py", folder))
+
+
+# top
+
+def write_top(folder, stop=360e-9, clock_stop=230e-9, fall=200e-9, ratio=16, extra_fall=False):
+    time = uneven_time(stop, 10e-12, 20)
+    vco = 2.4e9
+    wave = 0.4 * np.sin(2 * np.pi * vco * time)
+    clock = cmos_clock(time, vco / ratio, 1.8, phase=0.4) * (time < clock_stop)
+    events = [(fall, 0)]
+    if extra_fall:
+        events += [(fall + 160e-9, 1), (fall + 170e-9, 0)]
+    enable = logic(time, [(0.0, 1)] + events, 1.8)
+    current = 8e-3 + 4e-3 * np.sin(2 * np.pi * vco / ratio * time + 1.0)
+    write_table(folder, "top.txt", {
+        "time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave, "clk_div": clock,
+        "en": enable, "vdd": 1.8 + 0 * time, "i_supply": current,
+    })
+
+
+def test_top_known_answer():
+    with tempfile.TemporaryDirectory() as folder:
+        write_top(folder)
+        values = figures(run_script("top.py", folder))
+    close(values["f_vco_ghz"], 2.4, 1e-5)
+    close(values["div_ratio"], 16.0, 1e-3)
+    close(values["power_mw"], 14.4, 0.01)
+    close(values["div_edges_en_low"], 0, 0)
+
+
+def test_top_clock_running_with_en_low():
+    with tempfile.TemporaryDirectory() as folder:
+        write_top(folder, clock_stop=1.0, ratio=15)
+        values = figures(run_script("top.py", folder))
+    expected = len(clock_rising_times(2.4e9 / 15, 0.4, 250e-9, 360e-9))
+    assert expected > 10
+    close(values["div_edges_en_low"], expected, 0)
+    close(values["div_ratio"], 15.0, 1e-3)
+
+
+def test_top_short_record_and_second_fall_fail():
+    with tempfile.TemporaryDirectory() as folder:
+        write_top(folder, stop=320e-9)
+        assert_fails(run_script("top.py", folder))
+    with tempfile.TemporaryDirectory() as folder:
+        write_top(folder, extra_fall=True, stop=500e-9)
+        assert_fails(run_script("top.py", folder))
+
+
+# selftest
+
+def write_selftest(folder, bands, word_offsets=None):
+    period = 25e-9
+    divided = 150e6
+    phase = 0.9
+    stop = 100e-9 + 500e-9 * len(bands) + 100e-9
+    time = uneven_time(stop, 25e-12, 30)
+    clock_edges = clock_rising_times(divided, phase, 0.0, stop)
+    gate_events, valid_events, bit_events = [], [], []
+    for index, edges in enumerate(bands):
+        begin = 100e-9 + 500e-9 * index
+        first = next(k for k, when in enumerate(clock_edges) if when > begin + 10e-9)
+        gate_events += [(clock_edges[first] + 100e-12, 1), (clock_edges[first + edges] + 100e-12, 0)]
+        word = edges + (word_offsets[index] if word_offsets else 0)
+        shift = math.ceil((begin + 200e-9) / period) * period
+        for bit in range(12):
+            bit_events.append((shift + bit * period + 1e-9, (word >> (11 - bit)) & 1))
+        valid_events += [(shift + 1e-9, 1), (shift + 12 * period + 1e-9, 0)]
+    write_table(folder, "selftest.txt", {
+        "time": time,
+        "ref_clk": cmos_clock(time, 1 / period, 1.8),
+        "clk_div": cmos_clock(time, divided, 1.8, phase=phase),
+        "gate_retimed": logic(time, gate_events, 1.8),
+        "scan_out": logic(time, bit_events, 1.8),
+        "scan_valid": logic(time, valid_events, 1.8),
+    })
+
+
+def test_selftest_known_answer():
+    bands = [7, 6, 9, 5, 8]
+    with tempfile.TemporaryDirectory() as folder:
+        write_selftest(folder, bands)
+        values = figures(run_script("selftest.py", folder))
+    close(values["count"], 5, 0)
+    close(values["edges"], 5, 0)
+    close(values["count_error"], 0, 0)
+    close(values["windows"], 5, 0)
+
+
+def test_selftest_count_error():
+    with tempfile.TemporaryDirectory() as folder:
+        write_selftest(folder, [7, 6, 9, 5, 8], word_offsets=[0, 0, -2, 1, 0])
+        values = figures(run_script("selftest.py", folder))
+    close(values["count"], 6, 0)
+    close(values["edges"], 5, 0)
+    close(values["count_error"], 2, 0)
+
+
+def test_selftest_too_few_windows_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_selftest(folder, [7, 6, 9])
+        assert_fails(run_script("selftest.py", folder))
+
+
+# broken inputs
+
+SCRIPTS = ("sweep.py", "startup.py", "phase_noise.py", "pushing.py", "top.py", "selftest.py")
+
+
+def test_every_script_fails_on_empty_folder():
+    with tempfile.TemporaryDirectory() as folder:
+        for script in SCRIPTS:
+            assert_fails(run_script(script, folder))
+
+
+def test_every_script_fails_without_folder():
+    with tempfile.TemporaryDirectory() as folder:
+        for script in SCRIPTS:
+            assert_fails(run_script(script))
+            assert_fails(run_script(script, os.path.join(folder, "missing")))
+
+
+def test_empty_file_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5)
+        open(os.path.join(folder, "sweep_4_200_diff.txt"), "w").close()
+        assert_fails(run_script("sweep.py", folder))
+
+
+def test_garbled_number_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        for seed, label in enumerate(("0_200", "0_1400", "7_200", "7_1400")):
+            write_phase_noise_point(folder, label, 0.67, 264, 8, 3, 2.2e9, seed)
+        path = os.path.join(folder, "pn_7_200_noise.txt")
+        text = open(path).read().splitlines()
+        text[40] = text[40].replace("e-", "x-", 1)
+        open(path, "w").write("\n".join(text) + "\n")
+        assert_fails(run_script("phase_noise.py", folder))
+
+
+def test_missing_column_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_startup(folder, 0, "ramp", 0.0, 14)
+        write_startup(folder, 7, "ramp", 0.0, 15)
+        path = os.path.join(folder, "startup_0.txt")
+        text = open(path).read().splitlines()
+        text[0] = text[0].replace("bias_tail", "v(bias_tail)")
+        open(path, "w").write("\n".join(text) + "\n")
+        assert_fails(run_script("startup.py", folder))
+
+
+def test_missing_oxide_columns_fail():
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5)
+        path = os.path.join(folder, "sweep_2_1400_diff.txt")
+        text = open(path).read().splitlines()
+        text[0] = text[0].replace("ox_", "vx_")
+        open(path, "w").write("\n".join(text) + "\n")
+        assert_fails(run_script("sweep.py", folder))
+
+
+def test_short_row_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_top(folder)
+        path = os.path.join(folder, "top.txt")
+        text = open(path).read().splitlines()
+        text[100] = " ".join(text[100].split()[:-1])
+        open(path, "w").write("\n".join(text) + "\n")
+        assert_fails(run_script("top.py", folder))
+
+
+if __name__ == "__main__":
+    tests = [(name, item) for name, item in list(globals().items()) if name.startswith("test_") and callable(item)]
+    passed = failed = 0
+    for name, test in tests:
+        try:
+            test()
+        except Exception as error:
+            failed += 1
+            print(f"FAIL {name}: {type(error).__name__}: {error}", flush=True)
+        else:
+            passed += 1
+            print(f"pass {name}", flush=True)
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)

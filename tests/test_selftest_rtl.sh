@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Self-test logic smoke test
+set -euo pipefail
+
+cd "$(dirname "$0")/.."
+build=build/rtl
+sources=(rtl/rubvco_selftest.sv rtl/rubvco_selftest_cosim.sv tests/selftest_smoke_tb.sv)
+
+# Check tools and sources
+for tool in iverilog vvp verilator; do
+  command -v "$tool" >/dev/null || { echo "FAIL: $tool not found"; exit 1; }
+done
+for source in "${sources[@]}"; do
+  [ -s "$source" ] || { echo "FAIL: $source missing"; exit 1; }
+done
+mkdir -p "$build"
+
+# Lint
+echo "Linting with Verilator"
+verilator --lint-only -Wall --top-module rubvco_selftest_cosim \
+  rtl/rubvco_selftest.sv rtl/rubvco_selftest_cosim.sv
+
+# Compile and run
+echo "Compiling with Icarus"
+iverilog -g2012 -Wall -o "$build/selftest_smoke.vvp" \
+  tests/selftest_smoke_tb.sv rtl/rubvco_selftest.sv
+echo "Running smoke testbench"
+status=0
+vvp -n "$build/selftest_smoke.vvp" | tee "$build/selftest_smoke.log" || status=$?
+
+# A run that stops early has no summary line, so both are checked.
+summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$build/selftest_smoke.log" || true)
+if [ "$status" -ne 0 ] || [ -z "$summary" ] || [ "${summary#*passed, }" != "0 failed" ]; then
+  echo "FAIL: self-test smoke test (exit $status, summary '${summary:-none}')"
+  exit 1
+fi
+echo "PASS: $summary"
