@@ -85,6 +85,13 @@ def assert_fails(result):
     assert not result.stdout.strip(), f"figures printed on failure: {result.stdout.strip()}"
 
 
+def edit_line(path, index, change):
+    """Rewrite one line of a record file with change(line)."""
+    text = open(path).read().splitlines()
+    text[index] = change(text[index])
+    open(path, "w").write("\n".join(text) + "\n")
+
+
 def close(value, expected, tolerance):
     assert abs(value - expected) <= tolerance, f"{value} differs from {expected} by more than {tolerance}"
 
@@ -520,9 +527,7 @@ def test_garbled_number_fails():
         for seed, label in enumerate(("0_200", "0_1400", "7_200", "7_1400")):
             write_phase_noise_point(folder, label, 0.67, 264, 8, 3, 2.2e9, seed)
         path = os.path.join(folder, "pn_7_200_noise.txt")
-        text = open(path).read().splitlines()
-        text[40] = text[40].replace("e-", "x-", 1)
-        open(path, "w").write("\n".join(text) + "\n")
+        edit_line(path, 40, lambda line: line.replace("e-", "x-", 1))
         assert_fails(run_script("phase_noise.py", folder))
 
 
@@ -531,9 +536,7 @@ def test_missing_column_fails():
         write_startup(folder, 0, "ramp", 0.0, 14)
         write_startup(folder, 7, "ramp", 0.0, 15)
         path = os.path.join(folder, "startup_0.txt")
-        text = open(path).read().splitlines()
-        text[0] = text[0].replace("bias_tail", "v(bias_tail)")
-        open(path, "w").write("\n".join(text) + "\n")
+        edit_line(path, 0, lambda line: line.replace("bias_tail", "v(bias_tail)"))
         assert_fails(run_script("startup.py", folder))
 
 
@@ -541,9 +544,7 @@ def test_missing_oxide_columns_fail():
     with tempfile.TemporaryDirectory() as folder:
         write_sweep(folder, lambda code, mv, kind: 0.5)
         path = os.path.join(folder, "sweep_2_1400_diff.txt")
-        text = open(path).read().splitlines()
-        text[0] = text[0].replace("ox_", "vx_")
-        open(path, "w").write("\n".join(text) + "\n")
+        edit_line(path, 0, lambda line: line.replace("ox_", "vx_"))
         assert_fails(run_script("sweep.py", folder))
 
 
@@ -551,9 +552,7 @@ def test_short_row_fails():
     with tempfile.TemporaryDirectory() as folder:
         write_top(folder)
         path = os.path.join(folder, "top.txt")
-        text = open(path).read().splitlines()
-        text[100] = " ".join(text[100].split()[:-1])
-        open(path, "w").write("\n".join(text) + "\n")
+        edit_line(path, 100, lambda line: " ".join(line.split()[:-1]))
         assert_fails(run_script("top.py", folder))
 
 
