@@ -1,0 +1,125 @@
+# Finger merge of an extracted netlist
+
+import argparse
+import re
+import sys
+
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", re.IGNORECASE)
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+SUMMED = ("ad", "as", "pd", "ps")
+
+
+class MergeError(Exception):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.fullmatch(text.strip("'\"{}"))
+    if not match:
+        raise MergeError(f"{where}: cannot read the number '{text}'")
+    return float(match[1]) * SCALES[match[2].lower()]
+
+
+def logical_lines(text):
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+"):
+            if not lines:
+                raise MergeError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line.rstrip()))
+    return lines
+
+
+def parse_mos(number, line):
+    words = line.split()
+    models = [index for index, word in enumerate(words) if MOS_MODEL.fullmatch(word)]
+    if len(models) != 1 or models[0] != 5:
+        raise MergeError(f"line {number}: a transistor needs four nodes and one model: '{line[:80]}'")
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise MergeError(f"line {number}: '{word}' is no key=value")
+        key, text = word.split("=", 1)
+        parameters[key.lower()] = value(text, f"line {number}")
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"line {number}: no {key}")
+    if parameters.get("m", 1.0) != 1.0 or parameters.get("mult", 1.0) != 1.0:
+        raise MergeError(f"line {number}: m or mult other than 1 cannot be merged")
+    drain, gate, source, body = words[1:5]
+    return {"name": words[0], "drain": drain, "gate": gate, "source": source, "body": body,
+            "model": words[5], "parameters": parameters}
+
+
+def merge(text):
+    """Merge every set of parallel fingers into one device of their total width and finger count."""
+    kept, groups, order = [], {}, []
+    in_top = False
+    for number, line in logical_lines(text):
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            in_top = True
+        if in_top and head[:1] in ("x", "m") and MOS_MODEL.search(line):
+            device = parse_mos(number, line)
+            terminals = tuple(sorted((device["drain"], device["source"])))
+            key = (device["model"].lower(), round(device["parameters"]["l"], 12), device["gate"], device["body"], terminals)
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                kept.append(("group", key))
+            groups[key].append(device)
+            continue
+        if head == ".ends":
+            in_top = False
+        kept.append(("line", line))
+
+    # write each group as one device
+    output = []
+    for kind, item in kept:
+        if kind == "line":
+            output.append(item)
+            continue
+        fingers = groups[item]
+        first = fingers[0]
+        drain, source = first["drain"], first["source"]
+        width = sum(finger["parameters"]["w"] * finger["parameters"].get("nf", 1.0) for finger in fingers)
+        count = sum(int(round(finger["parameters"].get("nf", 1.0))) for finger in fingers)
+        totals = dict.fromkeys(SUMMED, 0.0)
+        for finger in fingers:
+            swapped = finger["drain"] != drain
+            for key in SUMMED:
+                other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
+                totals[key] += finger["parameters"].get(other, 0.0)
+        words = [first["name"], drain, first["gate"], source, first["body"], first["model"],
+                 f"w={width:.6g}", f"l={first['parameters']['l']:.6g}", f"nf={count}"]
+        words += [f"{key}={totals[key]:.6g}" for key in SUMMED]
+        output.append(" ".join(words))
+    return "\n".join(output) + "\n", sum(len(fingers) for fingers in groups.values()), len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.source) as handle:
+            text = handle.read()
+        merged, before, after = merge(text)
+    except (OSError, MergeError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    if after == 0:
+        print(f"merge_fingers: {arguments.source} holds no transistor", file=sys.stderr)
+        return 1
+    with open(arguments.target, "w") as handle:
+        handle.write(f"* merged from {arguments.source} by layout/merge_fingers.py\n" + merged)
+    print(f"merge_fingers: {before} fingers into {after} devices, {arguments.target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
