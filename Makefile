@@ -6,21 +6,21 @@ NETLIST_DIR := build/netlist
 LEAF_CELLS := rubvco_core rubvco_bias rubvco_bank rubvco_buffer rubvco_cmldiv rubvco_cml2cmos rubvco_tspc
 NETLISTS := $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: all netlists clean test top sim
+.PHONY: all netlists clean test top sim layout extracted
 
-all: netlists cosim
+all: netlists cosim layout extracted
 
 # tests of the measurement scripts and the self-test logic
-test: test-measure test-rtl
+test: test-measure test-rtl test-layout
 
 # the whole circuit at typical
-top: netlists cosim
+top: all
 	signoff sim signoff/rubvco.toml top --corner tt
 
 # one bench at one corner: make sim BENCH=sweep CORNER=ss_cold
 BENCH ?= top
 CORNER ?= tt
-sim: netlists cosim
+sim: all
 	signoff sim signoff/rubvco.toml $(BENCH) --corner $(CORNER)
 
 netlists: $(NETLISTS)
@@ -65,3 +65,46 @@ test-rtl:
 
 test-measure:
 	python3 tests/test_measure.py
+
+# drawn core
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := rubvco_core rubvco_bank
+LAYOUT_DIR := build/layout
+
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+
+# run a layout script in the build folder, where it writes CELL.gds
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@
+
+# extract a drawn cell and merge its fingers, which keeps the benches near
+# the schematic's run time while keeping every capacitance that Magic finds
+MERGED_DIR := build/merged
+
+extracted: $(LAYOUT_CELLS:%=$(MERGED_DIR)/%.spice)
+
+$(MERGED_DIR)/%.spice: $(LAYOUT_DIR)/%.gds $(NETLIST_DIR)/%.spice layout/merge_fingers.py
+	@mkdir -p $(MERGED_DIR)
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@ --schematic $(NETLIST_DIR)/$*.spice
+
+# tests of the finger merge
+.PHONY: test-layout
+test-layout:
+	python3 tests/test_merge_fingers.py
+
+# crossing corners, outside CI
+
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_passive_low,ff_passive_high
+CROSSING_BENCHES := sweep phase_noise startup top pushing coil modes prescaler_op bank_op
+CROSSING_OUT ?= build/signoff/crossings
+
+.PHONY: crossings
+
+# every bench but selftest once at each crossing, on two cores
+crossings: netlists cosim
+	signoff sim signoff/crossings/rubvco_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(CROSSING_OUT)

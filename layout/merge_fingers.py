@@ -54,9 +54,47 @@ def parse_mos(number, line):
             "model": words[5], "parameters": parameters}
 
 
-def merge(text):
-    """Merge every set of parallel fingers into one device of their total width and finger count."""
-    kept, groups, order = [], {}, []
+def schematic_fingers(text):
+    """Finger counts of the schematic's transistors, keyed like the groups of merge()."""
+    counts = {}
+    for number, line in logical_lines(text):
+        words = line.split()
+        if not words or words[0][:1].lower() not in ("x", "m") or not MOS_MODEL.search(line):
+            continue
+        if len(words) < 6 or not MOS_MODEL.fullmatch(words[5]):
+            raise MergeError(f"schematic line {number}: a transistor needs four nodes and one model")
+        sizes = {}
+        for word in words[6:]:
+            key, _, text_value = word.partition("=")
+            if key.lower() in ("l", "nf"):
+                sizes[key.lower()] = value(text_value, f"schematic line {number}")
+        if "l" not in sizes:
+            raise MergeError(f"schematic line {number}: no L")
+        drain, gate, source, body = words[1:5]
+        key = (words[5].lower(), round(sizes["l"], 12), gate, body, tuple(sorted((drain, source))))
+        counts.setdefault(key, []).append(int(round(sizes.get("nf", 1.0))))
+    return counts
+
+
+def split(fingers, counts):
+    """Share single fingers out like the schematic's instances. Fingers with no schematic
+    instance (dummies) stay one device, and any other mismatch splits them evenly."""
+    if not counts:
+        return [fingers]
+    single = all(finger["parameters"].get("nf", 1.0) == 1.0 for finger in fingers)
+    if not single or sum(counts) != len(fingers):
+        size = -(-len(fingers) // len(counts))
+        return [fingers[start:start + size] for start in range(0, len(fingers), size)]
+    parts, start = [], 0
+    for count in counts:
+        parts.append(fingers[start:start + count])
+        start += count
+    return parts
+
+
+def merge(text, schematic=None):
+    """Merge parallel fingers into one device a schematic instance, of its total width and finger count."""
+    kept, groups = [], {}
     in_top = False
     for number, line in logical_lines(text):
         head = line.split()[0].lower() if line.split() else ""
@@ -68,7 +106,6 @@ def merge(text):
             key = (device["model"].lower(), round(device["parameters"]["l"], 12), device["gate"], device["body"], terminals)
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 kept.append(("group", key))
             groups[key].append(device)
             continue
@@ -76,39 +113,54 @@ def merge(text):
             in_top = False
         kept.append(("line", line))
 
-    # write each group as one device
-    output = []
+    # write each group as the schematic's instances
+    wanted = schematic_fingers(schematic) if schematic is not None else {}
+    output, written = [], 0
     for kind, item in kept:
         if kind == "line":
             output.append(item)
             continue
-        fingers = groups[item]
-        first = fingers[0]
-        drain, source = first["drain"], first["source"]
-        width = sum(finger["parameters"]["w"] * finger["parameters"].get("nf", 1.0) for finger in fingers)
-        count = sum(int(round(finger["parameters"].get("nf", 1.0))) for finger in fingers)
-        totals = dict.fromkeys(SUMMED, 0.0)
-        for finger in fingers:
-            swapped = finger["drain"] != drain
-            for key in SUMMED:
-                other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
-                totals[key] += finger["parameters"].get(other, 0.0)
-        words = [first["name"], drain, first["gate"], source, first["body"], first["model"],
-                 f"w={width:.6g}", f"l={first['parameters']['l']:.6g}", f"nf={count}"]
-        words += [f"{key}={totals[key]:.6g}" for key in SUMMED]
-        output.append(" ".join(words))
-    return "\n".join(output) + "\n", sum(len(fingers) for fingers in groups.values()), len(groups)
+        for part, fingers in enumerate(split(groups[item], wanted.get(item, []))):
+            output.append(device_line(fingers, part))
+            written += 1
+    return "\n".join(output) + "\n", sum(len(fingers) for fingers in groups.values()), written
+
+
+def device_line(fingers, part):
+    first = fingers[0]
+    drain, source = first["drain"], first["source"]
+    width = sum(finger["parameters"]["w"] * finger["parameters"].get("nf", 1.0) for finger in fingers)
+    count = sum(int(round(finger["parameters"].get("nf", 1.0))) for finger in fingers)
+
+    # sum the junctions, seen from the first finger's drain
+    totals = dict.fromkeys(SUMMED, 0.0)
+    for finger in fingers:
+        swapped = finger["drain"] != drain
+        for key in SUMMED:
+            other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
+            totals[key] += finger["parameters"].get(other, 0.0)
+
+    name = first["name"] if part == 0 else f"{first['name']}_{part}"
+    words = [name, drain, first["gate"], source, first["body"], first["model"],
+             f"w={width:.6g}", f"l={first['parameters']['l']:.6g}", f"nf={count}"]
+    words += [f"{key}={totals[key]:.6g}" for key in SUMMED]
+    return " ".join(words)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--schematic", help="netlist whose instances set the finger counts")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.source) as handle:
             text = handle.read()
-        merged, before, after = merge(text)
+        schematic = None
+        if arguments.schematic:
+            with open(arguments.schematic) as handle:
+                schematic = handle.read()
+        merged, before, after = merge(text, schematic)
     except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

@@ -76,6 +76,32 @@ def test_capacitors_and_continuations_pass_through():
     assert "Cw0 d vss 1.5e-15" in merged and "sky130_fd_pr__cap_mim_m3_1" in merged
 
 
+def test_fingers_split_like_the_schematic():
+    fingers = [f"X{n} d g s vss {NFET} w=4 l=0.15" for n in range(6)]
+    schematic = netlist(f"XA d g s vss {NFET} L=0.15 W=8 nf=2", f"XB s g d vss {NFET} L=0.15 W=16 nf=4",
+                        f"XC d s g vss {NFET} L=0.15 W=4 nf=1")
+    merged, before, after = merge_fingers.merge(netlist(*fingers), schematic)
+    assert (before, after) == (6, 2)
+    counts = sorted(parameters(device)["nf"] for device in devices_of(merged))
+    widths = sorted(parameters(device)["w"] for device in devices_of(merged))
+    assert counts == [2, 4] and widths == [8, 16]
+
+
+def test_fingers_without_a_schematic_match_stay_one_device():
+    fingers = [f"X{n} d g s vss {NFET} w=4 l=0.15" for n in range(5)]
+    schematic = netlist(f"XA d g s vss {NFET} L=1 W=8 nf=2")
+    _, before, after = merge_fingers.merge(netlist(*fingers), schematic)
+    assert (before, after) == (5, 1)
+
+
+def test_garbled_schematic_fails():
+    try:
+        merge_fingers.merge(netlist(f"X0 d g s vss {NFET} w=4 l=0.15"), netlist(f"XA d g s vss {NFET} W=8 nf=2"))
+    except merge_fingers.MergeError:
+        return
+    raise AssertionError("no failure for a schematic transistor without L")
+
+
 def test_garbled_device_fails():
     for line in (f"X0 d g s vss {NFET} w=4 l=0.15 ad=x1", f"X0 d g vss {NFET} w=4 l=0.15",
                  f"X0 d g s vss {NFET} l=0.15", f"X0 d g s vss {NFET} w=4 l=0.15 m=2"):

@@ -16,8 +16,12 @@ otherwise.
 | The largest primary amplitude was 1.405 V at code 0, vtune 0.2 V (`sweep`, tt), over the 1.3 V of the amplitude window | With a fixed 4 mA tail the amplitude follows Rp, which falls by about half from code 0 to code 7 and again with vtune as the varactors go into accumulation | See the next entry |
 | A fixed tail of 3.5 mA gave 1.331 to 0.615 V and one of 3.75 mA gave 1.405 to 0.659 V (`sweep`, tt, with the primary MIM at 23 x 23 um) | The amplitude spread over the codes and tuning ends is 2.16 to 1, and the window of 0.6 to 1.3 V allows 2.17 to 1, so no fixed tail leaves margin at both ends | The band MSB steers 1 mA more from boost units into the pair in codes 4 to 7, on top of 3.25 mA, with the same steering as the enable so that the tail gate does not move |
 | With that step the amplitude reached 1.365 V at ff_hot, code 0, vtune 0.2 V (`signoff run`, 2026-12-24, sweep at ff_hot), while ss_cold gave 0.659 V at code 7, vtune 1.4 V | Process and temperature move the amplitude by about 9% each way, and one step leaves a spread of 1.6 to 1 inside each half of the codes | The tail is 2.75 mA, b1 adds 0.5 mA and b2 adds 1.25 mA, so codes 0 and 1 run at 2.75 mA, 2 and 3 at 3.25 mA, 4 and 5 at 4.0 mA, 6 and 7 at 4.5 mA. The amplitude is then 0.693 V (ss_cold) to 1.230 V (ff_hot) (`sweep` at each corner) |
+| The off bank switches lost their bias whenever another bit was on: the shared divider node fell to 0.16 V at codes 1 and 4 and 0.09 V at codes 3 and 6, and off switch terminals swung to -0.42 V (`sweep`, every corner) | All six bias resistors met at one node, and an on bit pulled its two resistors to ground through its pull-downs | Each bit takes its off bias from a divider on its own inverted control (vdd/2 while the bit is off, ground while it is on), with its own MIM to ground |
+| With that repair the largest oxide voltage rose to 2.004 V at ff_hot (`sweep`, ff_hot, codes 1, 3, 5 and 7) | An on switch now rests exactly at ground, its gate at the 1.98 V supply, and its terminals dip 24 mV below ground with the swing, so nothing was left of the 4 mV margin that the shared node had given | The last driver of each switch gate has a long pfet (W = 2, L = 0.5) against a 91 kohm resistor to ground, so an on gate sits about 0.1 V under vdd. The largest oxide voltage is 1.905 V (`sweep`, ff_hot) and the least amplitude moved by under 1% |
+| The lower end of the band union was 2.298 GHz at ff_hot, 2 MHz inside the 2.30 GHz limit (`sweep`, ff_hot) | The union at tt (2.163 to 2.802 GHz) sat high, so the fast corner used up the margin at the low end while the slow corner kept 85 MHz at the high end | The coil inductance is the one control that moves every band alike without touching the drawn core. At 2.065 nH (Rdc scaled with it to keep Q = 10) the schematic gave 2.262 and 2.642 GHz at the two corners (`sweep`, ff_hot and ss_cold) |
+| The drawn core moved every band down by 1.1 to 1.6%, so the upper end of the union fell to 2.601 GHz at ss_cold (`sweep` with the extracted core, ss_cold) | The layout adds about 77 fF across the primary, 47 fF of it between the MIM's plate connections, and the 30 fF estimates per tank net were dropped with it | The coil is 2.01 nH (Rdc 2.704 ohm), which centres the union between the limits |
 
-The largest oxide voltage of the sweep, 1.996 V at ff_hot (`sweep`, ff_hot), is the gate-to-source voltage of an on bank switch, whose gate sits at the 1.98 V supply of that corner. It stays under the 2.0 V budget only because the supply does, so any bias above the supply on those gates would break the budget.
+The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
 
 ## Buffer and prescaler
 
