@@ -106,5 +106,5 @@ CROSSING_OUT ?= build/signoff/crossings
 .PHONY: crossings
 
 # every bench but selftest once at each crossing, on two cores
-crossings: netlists cosim
+crossings: all
 	signoff sim signoff/crossings/rubvco_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(CROSSING_OUT)

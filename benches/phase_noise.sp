@@ -25,16 +25,18 @@ Rsense sense 0 1e12
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-foreach code 0 7
+foreach code 0 1 2 3 4 5 6 7
   foreach mv 200 1400
     alterparam code=$code
     alterparam vtune_mv=$mv
 
     * impedance with the core disabled and every load in place
+    * Steps of 5 MHz here and 100 MHz in the noise sweep move the estimate by
+    * under 0.01 dB against steps six and ten times finer.
     alterparam enable=0
     alterparam kick=0
     reset
-    ac lin 3001 1.5e9 4e9
+    ac lin 501 1.5e9 4e9
     let zre = real(v(tank_p) - v(tank_n))
     let zim = imag(v(tank_p) - v(tank_n))
     wrdata pn_{$code}_{$mv}_ac.txt zre zim
@@ -45,16 +47,20 @@ foreach code 0 7
     * reference, and only the output noise is used.
     alterparam enable=1
     reset
-    noise v(sense) Itest lin 301 1.5e9 4.5e9
+    noise v(sense) Itest lin 31 1.5e9 4.5e9
     setplot noise1
     let si = onoise_spectrum
     wrdata pn_{$code}_{$mv}_noise.txt si
     destroy all
 
     * running oscillator
+    * The amplitude is taken over the last half of the record. At every code
+    * and tuning end at tt, ss_cold and ff_hot it settled within 1% by 11.6 ns
+    * and within 0.1% by 16 ns, so the 18 to 36 ns window keeps 2 ns of margin
+    * on the tighter bound. A 60 ns record changed Ps by 0.05% at most.
     alterparam kick=1
     reset
-    tran 5p 60n
+    tran 5p 36n
     let tank_p = v(tank_p)
     let tank_n = v(tank_n)
     wrdata pn_{$code}_{$mv}_tran.txt tank_p tank_n

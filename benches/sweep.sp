@@ -56,9 +56,17 @@ foreach kick 1 2
       let ox_pair_gs = v(xdut.tank_n) - v(xdut.xtank.xcore.common)
       let ox_switch0_a = v(xdut.xtank.xbank.g0) - v(xdut.xtank.xbank.a0)
       let ox_switch0_c = v(xdut.xtank.xbank.g0) - v(xdut.xtank.xbank.c0)
+      let ox_switch1_a = v(xdut.xtank.xbank.g1) - v(xdut.xtank.xbank.a1)
+      let ox_switch1_c = v(xdut.xtank.xbank.g1) - v(xdut.xtank.xbank.c1)
       let ox_switch2_a = v(xdut.xtank.xbank.g2) - v(xdut.xtank.xbank.a2)
       let ox_switch2_c = v(xdut.xtank.xbank.g2) - v(xdut.xtank.xbank.c2)
-      wrdata sweep_{$code}_{$mv}_{$start}.txt tank_p tank_n lo_p lo_n clk_div ox_var_p ox_var_n ox_pair_gd ox_pair_gs ox_switch0_a ox_switch0_c ox_switch2_a ox_switch2_c
+      let sw_a0 = v(xdut.xtank.xbank.a0)
+      let sw_c0 = v(xdut.xtank.xbank.c0)
+      let sw_a1 = v(xdut.xtank.xbank.a1)
+      let sw_c1 = v(xdut.xtank.xbank.c1)
+      let sw_a2 = v(xdut.xtank.xbank.a2)
+      let sw_c2 = v(xdut.xtank.xbank.c2)
+      wrdata sweep_{$code}_{$mv}_{$start}.txt tank_p tank_n lo_p lo_n clk_div ox_var_p ox_var_n ox_pair_gd ox_pair_gs ox_switch0_a ox_switch0_c ox_switch1_a ox_switch1_c ox_switch2_a ox_switch2_c sw_a0 sw_c0 sw_a1 sw_c1 sw_a2 sw_c2
       echo "sweep point code $code vtune $mv start $start done"
       destroy all
     end

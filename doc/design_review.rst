@@ -4,7 +4,8 @@ Design review
 The plan of rubvco was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through the plan by hand with the
 kit's model parameters and ran no circuit simulation. A second reading of the
-plan and the specification added one more case (row 10). The table below
+plan and the specification added one more case (row 10), and a reading of
+the first circuit and of the plan for the drawn core added rows 11 to 16. The table below
 keeps every fault that was shown, its fix, and the bench or test that now
 covers it. Figures named in the last column come from the schematic unless
 the row says otherwise.
@@ -123,6 +124,65 @@ the row says otherwise.
        ``converter_parked_margin``, at least 30 mV, and
        ``converter_parked_output``). ``top`` shows that a running divider
        still toggles the converter.
+   * - 11
+     - The off bank switches lose their bias whenever another bit is on.
+       All six bias resistors returned to one divider node, which an on
+       bit pulls to ground through its pull-downs (0.09 V at codes 3 and
+       6), and the off switch terminals then swung to -0.42 V.
+     - high
+     - Each bit takes its off bias from a divider on its own inverted
+       control, so an off switch rests near vdd/2 whatever the other bits
+       do. A gate clamp on each switch driver keeps the on switches under
+       the 2.0 V oxide budget that the repair had used up.
+     - ``bank_op`` (project row ``bank_off_bias``, least DC level of an
+       off switch terminal over every code) and ``sweep`` (project rows
+       ``off_switch_min`` and ``oxide_max``), on the extracted bank.
+   * - 12
+     - Phase noise was estimated only at codes 0 and 7, where every switch
+       is in one state, so row 11 could not move it.
+     - medium
+     - Every code is estimated at both tuning ends.
+     - ``phase_noise`` (row ``phase_noise``), on the extracted core.
+   * - 13
+     - The lower end of the band union had 2 MHz of margin at ff_hot, and
+       extraction moves both ends.
+     - medium
+     - The coil inductance centres the union between the limits on the
+       extracted core. The margins reached are in doc/design_notes.md.
+     - ``sweep`` coverage rows and their mismatch rows, on the extracted
+       core, and ``make crossings`` (doc/crossings.md).
+   * - 14
+     - A circuit fault planted in the schematic of a drawn block can turn
+       no row red, because every bench simulates that block's extraction.
+     - high
+     - Circuit faults go into files that stay simulated as written (the
+       coil model here), and slips in drawn blocks are planted in their
+       layout scripts.
+     - ``[[fault]]`` entries in signoff/rubvco.toml (coil resistance,
+       caught by ``coil_q_primary``) and signoff/rubvco_core.toml (a tail
+       unit on the wrong bus, caught by ``lvs``).
+   * - 15
+     - Magic extracts one device a finger, about 970 MOS devices in the
+       core and bank against 81 schematic instances, which would multiply
+       the run time of every bench.
+     - high
+     - The benches simulate the project's own extraction: Magic's netlist
+       and capacitances, with the fingers of each schematic transistor
+       merged into one instance of its total width and finger count
+       (never m=). One instance a schematic transistor also keeps the
+       varactor loss as the schematic models it (see doc/design_notes.md).
+     - ``make extracted`` (layout/merge_fingers.py and its tests in
+       tests/test_merge_fingers.py). CI time is in the closing note of the
+       run.
+   * - 16
+     - The crossing corners were planned for two ``sweep`` runs only, so
+       fast and hot at low supply and every other bench were never run
+       there.
+     - medium
+     - Every bench but ``selftest`` runs at four crossings (ss, -40 C,
+       1.98 V; ff, 85 C, 1.62 V; ss with low passives; ff with high
+       passives).
+     - ``make crossings``, results in doc/crossings.md.
 
 Cases worked through and found sound by the reviewers (power, switch
 on-resistance against tank Q, band overlap, buffer swing, phase noise by the

@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 
-POINTS = ((0, 200), (0, 1400), (7, 200), (7, 1400))
+POINTS = tuple((code, millivolts) for code in range(8) for millivolts in (200, 1400))
 OFFSET_HZ = 1e6
 
 
@@ -63,23 +63,35 @@ def measure_point(folder, code, millivolts, temperature):
     shaping = 1.0 + (oscillation / (2.0 * quality * OFFSET_HZ)) ** 2
     noise = 10.0 * math.log10(2.0 * factor * thermal / power * shaping)
     return {
-        f"pn_{label}": noise,
-        f"f_{label}": oscillation / 1e9,
-        f"noise_factor_{label}": factor,
-        f"ql_{label}": quality,
-        f"rp_{label}": resistance,
-        f"ps_mw_{label}": power * 1e3,
+        "code": code,
+        "mv": millivolts,
+        "pn": noise,
+        "f_ghz": oscillation / 1e9,
+        "noise_factor": factor,
+        "ql": quality,
+        "rp_ohm": resistance,
+        "ps_mw": power * 1e3,
     }
 
 
 def run(folder):
     temperature = measure.temperature_kelvin()
     measure.progress(f"phase_noise: {len(POINTS)} points at {temperature:.2f} K in {folder}")
-    results = [measure_point(folder, code, mv, temperature) for code, mv in POINTS]
-    worst = max(result[f"pn_{code}_{mv}"] for result, (code, mv) in zip(results, POINTS))
-    figures = [("pn_1mhz_dbc", worst)]
-    for result in results:
-        figures += list(result.items())
+
+    # estimate every code at both tuning ends
+    points = []
+    for code, millivolts in POINTS:
+        point = measure_point(folder, code, millivolts, temperature)
+        measure.progress(
+            f"phase_noise: code {code} vtune {millivolts} mV: {point['pn']:.2f} dBc/Hz at {point['f_ghz']:.4f} GHz, "
+            f"F {point['noise_factor']:.3f}, QL {point['ql']:.2f}, Rp {point['rp_ohm']:.1f} ohm, Ps {point['ps_mw']:.4f} mW")
+        points.append(point)
+
+    # report the worst point with its terms, then every estimate
+    worst = max(points, key=lambda point: point["pn"])
+    figures = [("pn_1mhz_dbc", worst["pn"])]
+    figures += [(f"worst_{name}", worst[name]) for name in ("code", "mv", "f_ghz", "noise_factor", "ql", "rp_ohm", "ps_mw")]
+    figures += [(f"pn_{point['code']}_{point['mv']}", point["pn"]) for point in points]
     return figures
 
 

@@ -7,7 +7,9 @@ import measure
 CODES = range(8)
 TUNING_MV = (200, 1400)
 UPPER_POINTS = ((0, 1400), (7, 1400))
-COLUMNS = ("time", "tank_p", "tank_n", "lo_p", "lo_n", "clk_div")
+BITS = range(3)
+SWITCH_COLUMNS = tuple(f"sw_{side}{bit}" for bit in BITS for side in "ac")
+COLUMNS = ("time", "tank_p", "tank_n", "lo_p", "lo_n", "clk_div") + SWITCH_COLUMNS
 TARGET_GHZ = 2.45
 UPPER_MODE_HZ = 4.5e9
 DEAD_AMPLITUDE_V = 0.05
@@ -31,6 +33,12 @@ def measure_point(folder, code, millivolts, start_kind):
     if point["amplitude"] >= DEAD_AMPLITUDE_V:
         point["frequency"] = measure.frequency(time, tank, start, stop, what=f"{label} tank")
     point["wrong_mode"] = point["frequency"] is None or point["frequency"] > UPPER_MODE_HZ
+
+    # find the lowest terminal of the switches this code turns off
+    off = [bit for bit in BITS if not (code >> bit) & 1]
+    point["off_switch"] = None
+    if off:
+        point["off_switch"] = min(float(np.min(table[f"sw_{side}{bit}"])) for bit in off for side in "ac")
 
     # Check division only in the intended mode. A dead or upper-mode point is already
     # counted in wrong_mode, and its clk_div may be static.
@@ -77,6 +85,14 @@ def run(folder):
         ("amp_min_v", min(point["amplitude"] for point in normal)),
         ("oxide_max_v", max(point["oxide"] for point in points)),
     ]
+
+    # take the lowest off-switch terminal over both start kinds
+    levels = [point for point in points if point["off_switch"] is not None]
+    if not levels:
+        raise measure.MeasureError("no sweep point has an off switch")
+    lowest = min(levels, key=lambda point: point["off_switch"])
+    measure.progress(f"sweep: lowest off-switch terminal {lowest['off_switch']:.4f} V at {lowest['label']}")
+    figures.append(("off_switch_min_v", lowest["off_switch"]))
 
     # list every point
     for point in points:

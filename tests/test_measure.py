@@ -175,7 +175,22 @@ def sweep_frequency(code, millivolts):
     return high if millivolts == 200 else high - 0.16e9
 
 
-def write_sweep(folder, lo_peak, frequency=sweep_frequency, tank_peak=None, ratio=None, oxide=None):
+def switch_terminals(time, wave, code, level=None):
+    # An off switch rests at 0.9 V with a 0.3 V swing, and an on switch near ground.
+    columns = {}
+    for bit in range(3):
+        for side in "ac":
+            name = f"sw_{side}{bit}"
+            if (code >> bit) & 1:
+                columns[name] = 0.02 * wave
+            else:
+                columns[name] = 0.9 + 0.3 * wave
+            if level and level(name) is not None:
+                columns[name] = level(name) + 0.0 * time
+    return columns
+
+
+def write_sweep(folder, lo_peak, frequency=sweep_frequency, tank_peak=None, ratio=None, oxide=None, switch=None):
     for index, (code, millivolts, kind) in enumerate(SWEEP_POINTS):
         time = uneven_time(40e-9, 5e-12, 100 + index)
         f = frequency(code, millivolts)
@@ -194,6 +209,7 @@ def write_sweep(folder, lo_peak, frequency=sweep_frequency, tank_peak=None, rati
             "clk_div": cmos_clock(time, f / divide, 1.8, phase=0.5),
             "ox_var_p": stress * wave,
             "ox_bank": 0.3 + 0.0 * time,
+            **switch_terminals(time, wave, code, switch and (lambda name: switch(code, millivolts, kind, name))),
         })
 
 
@@ -214,6 +230,7 @@ def test_sweep_known_answer():
         close(values["f_3_200_diff"], 2.49, 1e-4)
         close(values["f_3_1400_diff"], 2.65, 1e-4)
         close(values["f_4_1400_diff"], 2.39, 1e-4)
+        close(values["off_switch_min_v"], 0.6, 2e-3)
 
 
 def test_sweep_wrong_mode_dead_band_and_division():
@@ -232,6 +249,7 @@ def test_sweep_wrong_mode_dead_band_and_division():
             "time": time, "tank_p": 1.8 + 0.2 * wave, "tank_n": 1.8 - 0.2 * wave,
             "lo_p": 0.9 + 0.1 * wave, "lo_n": 0.9 - 0.1 * wave,
             "clk_div": cmos_clock(time, 7.0e9 / 16, 1.8), "ox_var_p": wave,
+            **switch_terminals(time, wave, 7),
         })
         values = figures(run_script("sweep.py", folder))
     close(values["wrong_mode"], 2, 0)
@@ -241,6 +259,50 @@ def test_sweep_wrong_mode_dead_band_and_division():
     close(values["amp_min_v"], 0.02, 0.002)
     assert "f_3_200_diff" not in values
     close(values["f_7_1400_upper"], 7.0, 1e-3)
+
+
+def test_sweep_on_switch_below_ground_ignored():
+    # Terminals of on bits at -0.3 V, including bit 0 of code 1 and bit 2 of code 6, which a
+    # reversed bit order or an inverted code would take for off switches.
+    on_terminals = {(1, "sw_a0"), (6, "sw_c2"), (3, "sw_a1"), (5, "sw_c0")}
+
+    def switch(code, millivolts, kind, name):
+        return -0.3 if (code, name) in on_terminals else None
+
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5, switch=switch)
+        values = figures(run_script("sweep.py", folder))
+    close(values["off_switch_min_v"], 0.6, 2e-3)
+
+
+def test_sweep_off_switch_below_ground_counts():
+    # Off terminals at -0.3 V in codes where a reversed bit order or an inverted code
+    # would take the bit for on.
+    for code, name in ((6, "sw_c0"), (3, "sw_a2"), (4, "sw_a0"), (1, "sw_c1")):
+        def switch(point_code, millivolts, kind, column):
+            return -0.3 if (point_code, millivolts, column) == (code, 200, name) else None
+
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(folder, lambda code, mv, kind: 0.5, switch=switch)
+            values = figures(run_script("sweep.py", folder))
+        close(values["off_switch_min_v"], -0.3, 1e-9)
+
+
+def test_sweep_off_switch_worst_both_orders():
+    # Off terminals at -0.1 and -0.2 V, on side a of a normal start and side c of an
+    # upper-mode start, then exchanged.
+    for first, second in ((-0.1, -0.2), (-0.2, -0.1)):
+        def switch(code, millivolts, kind, name):
+            if (code, millivolts, kind, name) == (2, 1400, "diff", "sw_a0"):
+                return first
+            if (code, millivolts, kind, name) == (0, 1400, "upper", "sw_c2"):
+                return second
+            return None
+
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(folder, lambda code, mv, kind: 0.5, switch=switch)
+            values = figures(run_script("sweep.py", folder))
+        close(values["off_switch_min_v"], -0.2, 1e-9)
 
 
 def test_sweep_union_without_target_fails():
@@ -321,6 +383,16 @@ def write_phase_noise_point(folder, label, amplitude, resistance, quality, facto
     write_table(folder, f"pn_{label}_tran.txt", {"time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave})
 
 
+PHASE_NOISE_LABELS = [f"{code}_{mv}" for code in range(8) for mv in (200, 1400)]
+QUIET_POINT = (1.2, 555, 9, 3, 2.8e9)
+
+
+def write_phase_noise(folder, special):
+    # Every point but the special ones gets the quiet tank of code 0.
+    for seed, label in enumerate(PHASE_NOISE_LABELS):
+        write_phase_noise_point(folder, label, *special.get(label, QUIET_POINT), seed)
+
+
 def leeson(amplitude, resistance, quality, factor, oscillation, kelvin=ROOM_KELVIN):
     power = amplitude ** 2 / (2 * resistance)
     return 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (1 + (oscillation / (2 * quality * 1e6)) ** 2))
@@ -330,44 +402,57 @@ def test_leeson_known_answer():
     # Typed result for V = 0.67 V, Rp = 264 ohm, QL = 8, F = 3, f0 = 2.2 GHz at 300.15 K.
     close(leeson(0.67, 264, 8, 3, 2.2e9), -122.573, 0.001)
     with tempfile.TemporaryDirectory() as folder:
-        for seed, label in enumerate(("0_200", "0_1400")):
-            write_phase_noise_point(folder, label, 1.2, 555, 9, 3, 2.8e9, seed)
-        write_phase_noise_point(folder, "7_200", 0.8, 264, 8, 3, 2.4e9, 5)
-        write_phase_noise_point(folder, "7_1400", 0.67, 264, 8, 3, 2.2e9, 6)
+        write_phase_noise(folder, {"7_200": (0.8, 264, 8, 3, 2.4e9), "7_1400": (0.67, 264, 8, 3, 2.2e9)})
         values = figures(run_script("phase_noise.py", folder))
     close(values["pn_7_200"], leeson(0.8, 264, 8, 3, 2.4e9), 0.05)
     close(values["pn_7_1400"], -122.573, 0.05)
     close(values["pn_1mhz_dbc"], -122.573, 0.05)
-    close(values["rp_7_1400"], 264, 0.01)
-    close(values["ql_7_1400"], 8, 0.01)
-    close(values["noise_factor_7_1400"], 3, 0.01)
-    close(values["f_7_1400"], 2.2, 1e-5)
-    close(values["ps_mw_7_1400"], 0.67 ** 2 / 528 * 1e3, 0.01)
-    close(values["ql_0_200"], 9, 0.01)
+    close(values["worst_code"], 7, 0)
+    close(values["worst_mv"], 1400, 0)
+    close(values["worst_rp_ohm"], 264, 0.01)
+    close(values["worst_ql"], 8, 0.01)
+    close(values["worst_noise_factor"], 3, 0.01)
+    close(values["worst_f_ghz"], 2.2, 1e-5)
+    close(values["worst_ps_mw"], 0.67 ** 2 / 528 * 1e3, 0.01)
+    for label in PHASE_NOISE_LABELS:
+        if not label.startswith("7_"):
+            close(values[f"pn_{label}"], leeson(*QUIET_POINT), 0.05)
 
 
-def test_phase_noise_worst_other_order():
-    with tempfile.TemporaryDirectory() as folder:
-        write_phase_noise_point(folder, "0_200", 0.3, 555, 9, 3, 2.8e9, 1)
-        write_phase_noise_point(folder, "0_1400", 1.2, 555, 9, 3, 2.6e9, 2)
-        write_phase_noise_point(folder, "7_200", 0.7, 264, 8, 3, 2.4e9, 3)
-        write_phase_noise_point(folder, "7_1400", 0.67, 264, 8, 3, 2.2e9, 4)
-        values = figures(run_script("phase_noise.py", folder))
-    expected = leeson(0.3, 555, 9, 3, 2.8e9)
-    assert expected > leeson(0.67, 264, 8, 3, 2.2e9)
-    close(values["pn_1mhz_dbc"], expected, 0.05)
-    close(values["pn_0_200"], expected, 0.05)
+def test_phase_noise_worst_at_mixed_codes_both_orders():
+    # Two noisy points at codes with switches in both states, the worse one first, then last.
+    noisier = (0.3, 555, 9, 3, 2.8e9)
+    noisy = (0.4, 400, 11, 4, 2.5e9)
+    assert leeson(*noisier) > leeson(*noisy) > leeson(*QUIET_POINT)
+    for first, second in ((noisier, noisy), (noisy, noisier)):
+        with tempfile.TemporaryDirectory() as folder:
+            write_phase_noise(folder, {"2_200": first, "5_1400": second})
+            values = figures(run_script("phase_noise.py", folder))
+        worst = "2_200" if first is noisier else "5_1400"
+        close(values["pn_1mhz_dbc"], leeson(*noisier), 0.05)
+        close(values[f"pn_{worst}"], leeson(*noisier), 0.05)
+        close(values["worst_code"], int(worst.split("_")[0]), 0)
+        close(values["worst_mv"], int(worst.split("_")[1]), 0)
+        close(values["worst_rp_ohm"], 555, 0.01)
+        close(values["worst_f_ghz"], 2.8, 1e-5)
 
 
 def test_phase_noise_uses_signoff_temperature():
     with tempfile.TemporaryDirectory() as folder:
-        for seed, label in enumerate(("0_200", "0_1400", "7_200", "7_1400")):
-            write_phase_noise_point(folder, label, 0.67, 264, 8, 3, 2.2e9, seed)
+        write_phase_noise(folder, {label: (0.67, 264, 8, 3, 2.2e9) for label in PHASE_NOISE_LABELS})
         values = figures(run_script("phase_noise.py", folder, {"SIGNOFF_TEMP": "-40"}))
     kelvin = 233.15
     factor = 1 + 2 * ROOM_KELVIN / kelvin
-    close(values["noise_factor_7_1400"], factor, 0.01)
+    close(values["worst_noise_factor"], factor, 0.01)
     close(values["pn_1mhz_dbc"], leeson(0.67, 264, 8, factor, 2.2e9, kelvin), 0.05)
+
+
+def test_phase_noise_missing_code_fails():
+    for name in ("pn_4_1400_tran.txt", "pn_3_200_ac.txt", "pn_6_200_noise.txt"):
+        with tempfile.TemporaryDirectory() as folder:
+            write_phase_noise(folder, {})
+            os.remove(os.path.join(folder, name))
+            assert_fails(run_script("phase_noise.py", folder))
 
 
 # pushing
@@ -524,9 +609,8 @@ def test_empty_file_fails():
 
 def test_garbled_number_fails():
     with tempfile.TemporaryDirectory() as folder:
-        for seed, label in enumerate(("0_200", "0_1400", "7_200", "7_1400")):
-            write_phase_noise_point(folder, label, 0.67, 264, 8, 3, 2.2e9, seed)
-        path = os.path.join(folder, "pn_7_200_noise.txt")
+        write_phase_noise(folder, {})
+        path = os.path.join(folder, "pn_5_200_noise.txt")
         edit_line(path, 40, lambda line: line.replace("e-", "x-", 1))
         assert_fails(run_script("phase_noise.py", folder))
 
@@ -545,6 +629,29 @@ def test_missing_oxide_columns_fail():
         write_sweep(folder, lambda code, mv, kind: 0.5)
         path = os.path.join(folder, "sweep_2_1400_diff.txt")
         edit_line(path, 0, lambda line: line.replace("ox_", "vx_"))
+        assert_fails(run_script("sweep.py", folder))
+
+
+def test_missing_switch_column_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5)
+        path = os.path.join(folder, "sweep_3_200_diff.txt")
+        edit_line(path, 0, lambda line: line.replace("sw_a2", "v(sw_a2)"))
+        assert_fails(run_script("sweep.py", folder))
+
+
+def test_garbled_switch_column_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5)
+        path = os.path.join(folder, "sweep_6_1400_diff.txt")
+        column = open(path).readline().split().index("sw_c0")
+
+        def garble(line):
+            fields = line.split()
+            fields[column] = "0.9.1"
+            return " ".join(fields)
+
+        edit_line(path, 25, garble)
         assert_fails(run_script("sweep.py", folder))
 
 
