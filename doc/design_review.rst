@@ -107,7 +107,8 @@ the row says otherwise.
      - The union of bands at tt is aimed at 2.17 to 2.76 GHz, so that a
        5.5% shift still covers 2.30 to 2.60 GHz.
      - ``sweep`` coverage rows at tt, ss_cold and ff_hot and their
-       mismatch rows. The crossing runs outside CI are not done yet.
+       mismatch rows, and ``make crossings`` at four crossing corners
+       (doc/crossings.md).
    * - 10
      - A dead band can still clock the counter. The converter is AC-coupled,
        so with a still input its two inputs decay to one bias, its

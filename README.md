@@ -11,7 +11,8 @@ The secondary has no DC path to the primary, so its centre tap takes vtune
 straight to the varactor gates. No bias resistor or coupling capacitor sits in
 the resonator, and the bank switch and varactor parasitics stay off the
 primary. This is the technique that sets rubvco apart from a tank with
-AC-coupled varactors.
+AC-coupled varactors. The coils are a lumped model of a stacked pair outside
+the drawn core (1.853 nH each, k = 0.85, Q = 10 at 2.44 GHz).
 
 ```
             vdd                           vtune
@@ -22,7 +23,7 @@ AC-coupled varactors.
           |     |                        |     |
   tank_p  |     |  tank_n         sec_p  |     |  sec_n
        +--+-----+--+                  +--+-----+--+
-  en ->|   core    |<- b2             |   bank    |<- b0 b1 b2
+  en ->|   core    |<- b1 b2          |   bank    |<- b0 b1 b2
        | pair, tail|                  | MIM, nfet |
        +-----+-----+                  | varactors |
              | tail gate              +-----------+
@@ -38,51 +39,96 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 
 ## Results
 
-Every figure below comes from the schematic (the xschem cells netlisted with
-junction areas, plus the estimated wire loads of spice/rubvco_wires.spice).
-Each figure is the worst over tt, ss_cold and ff_hot (or over the eight
-mismatch samples at tt, or tt alone where the specification says so), from
-`signoff run signoff/rubvco.toml` of 2026-12-25, verdict SIGNOFF OPEN.
+The binding figures come from the drawn core: the project's extraction of
+rubvco_core and rubvco_bank (Magic's netlist and capacitances, with the
+fingers of each schematic transistor merged into one instance), put back
+with the coil model, while the bias, buffer and prescaler stay schematic
+(xschem cells netlisted with junction areas). Each figure is the worst over
+tt, ss_cold and ff_hot (or over the eight mismatch samples at tt, or tt alone
+where the specification says so), from `signoff run signoff/rubvco.toml` of
+2026-12-25 on commit 66c9b9b, verdict SIGNOFF OPEN.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
-| Lower end of the band union | at most 2.30 GHz | 2.298 GHz | ff_hot |
-| Upper end of the band union | at least 2.60 GHz | 2.685 GHz | ss_cold |
-| Band union at tt | 2.17 to 2.76 GHz targeted | 2.163 to 2.802 GHz | tt |
-| Band union under mismatch | at most 2.30, at least 2.60 GHz | 2.164 to 2.801 GHz | tt, 8 samples |
-| Least buffer output, peak to peak | at least 0.6 V | 1.077 V | ss_cold |
+| Lower end of the band union | at most 2.30 GHz | 2.283 GHz | ff_hot |
+| Upper end of the band union | at least 2.60 GHz | 2.618 GHz | ss_cold |
+| Band union at tt | 2.17 to 2.76 GHz targeted | 2.157 to 2.720 GHz | tt |
+| Band union under mismatch | at most 2.30, at least 2.60 GHz | 2.158 to 2.720 GHz | tt, 8 samples |
+| Least buffer output, peak to peak | at least 0.6 V | 1.073 V | ss_cold |
 | Points outside the wanted mode | 0 | 0 | every corner |
-| Phase noise at 1 MHz (Leeson-form estimate) | at most -110 dBc/Hz | -123.0 dBc/Hz | ff_hot |
-| Start-up to 90% of final amplitude | at most 200 ns | 11.5 ns | ss_cold |
-| Frequency of the whole circuit at code 3, 0.8 V | 2.3 to 2.6 GHz | 2.486 GHz | tt |
-| Division ratio of the whole circuit | 15.99 to 16.01 | 15.999 | ss_cold |
-| Total power including ibias | at most 22 mW | 15.75 mW | tt |
+| Phase noise at 1 MHz (Leeson-form estimate) | at most -110 dBc/Hz | -123.6 dBc/Hz | ff_hot, code 1, vtune 1.4 V |
+| Start-up to 90% of final amplitude | at most 200 ns | 12.1 ns | ss_cold |
+| Frequency of the whole circuit at code 3, 0.8 V | 2.3 to 2.6 GHz | 2.445 GHz | tt |
+| Division ratio of the whole circuit | 15.99 to 16.01 | 16.000 | every corner |
+| Total power including ibias | at most 22 mW | 15.74 mW | tt |
 | Short-gate count against counted edges | 0 | 0 | tt |
-| Supply pushing | at most 30 MHz/V | 5.1 MHz/V | ff_hot |
-| Loop gain in the wanted mode | at least 2 | 2.46 | ss_cold |
-| Loop gain in the upper mode | at most 0.6 | 0.53 | ff_hot |
-| Primary amplitude, peak differential | 0.6 to 1.3 V | 0.693 to 1.230 V | ss_cold, ff_hot |
-| Largest voltage across a gate oxide | at most 2.0 V | 1.996 V | ff_hot |
-| Largest division error over the sweep | at most 0.01 | 0.0031 | ss_cold |
-| clk_div edges after en falls | 0 | 0 | tt |
+| Supply pushing | at most 30 MHz/V | 6.6 MHz/V | ff_hot |
+| Loop gain in the wanted mode | at least 2 | 2.53 | ss_cold |
+| Loop gain in the upper mode | at most 0.6 | 0.39 | ff_hot |
+| Primary amplitude, peak differential | 0.6 to 1.3 V | 0.705 to 1.183 V | ss_cold, ff_hot |
+| Largest voltage across a gate oxide | at most 2.0 V | 1.909 V | ff_hot |
+| Lowest terminal of an off bank switch in the sweep | at least 0 V | 0.299 V | ss_cold |
+| Least DC bias of an off bank switch (`bank_op`) | at least 0.6 V | 0.802 V | ss_cold |
+| Largest division error over the sweep | at most 0.01 | 0.0024 | ss_cold |
+| clk_div edges after en falls | 0 | 0 | every corner |
 | Least Vds - Vdsat in the prescaler | at least 50 mV | 72 mV | ss_cold |
 | Parked converter input beyond its trip point | at least 30 mV | 91 mV | tt, 8 samples |
-| Coil Q at 2.44 GHz, primary and secondary | 9.8 to 10.2 | 10.00 and 9.96 | coil model |
+| Coil Q at 2.44 GHz, primary and secondary | 9.8 to 10.2 | 10.01 and 9.97 | coil model |
 
-The largest oxide voltage is the gate-to-source voltage of an on bank switch
-at the 1.98 V supply of ff_hot. The model, the rest of the logic, its flow and
-the layout are not built, so their rows are open (see below).
+The band union clears its limits by 17 MHz at the low end (ff_hot) and 18
+MHz at the high end (ss_cold). The design aimed at 25 MHz at both ends and
+did not reach it, because the drawn bank adds about 150 fF a side of fixed
+capacitance to the secondary. doc/design_notes.md records the three
+attempts. The largest oxide voltage is on a bank switch of an on bit at the
+1.98 V supply of ff_hot, whose gate a clamp in its driver holds about 0.1 V
+under the supply.
 
 Phase noise is a Leeson-form estimate from an AC sweep of the loaded tank,
-.noise of the running core and the transient amplitude, because ngspice has
-no periodic noise analysis. The method is in doc/measurement.md.
+.noise of the running core and the transient amplitude at every band code
+and both tuning ends, because ngspice has no periodic noise analysis. The
+method is in doc/measurement.md.
+
+Every bench but selftest also ran once, outside CI, at four crossing
+corners (slow and cold at high supply, fast and hot at low supply, and the
+passives against the transistors). Every row is met there but power at the
+fast, hot, high-supply crossing (22.47 mW, where the specification states
+power at tt only). The results are in doc/crossings.md.
+
+## Drawn core
+
+The core is drawn in Magic Tcl, one script a block, with Magic's device
+generators and explicit wires (`make layout`). The coils stay outside as
+their lumped model.
+
+| Cell | Size | Contents | Sign-off |
+|---|---|---|---|
+| rubvco_core | 61.0 x 105.8 um (6,457 um2) | pair interdigitated in one diffusion with end dummies, primary MIM, steering, tail and boost units in one array with dummies | `signoff run signoff/rubvco_core.toml`: DRC (Magic and KLayout) clean, LVS matched, pair conductance at the code-3 current 7.43 mS worst (ff_hot) against at least 5.8 mS |
+| rubvco_bank | 226.5 x 72.3 um (16,376 um2) | 12 varactors a side in one well, seven mirrored MIM and switch slices, bit drivers and per-bit off bias | `signoff run signoff/rubvco_bank.toml`: DRC clean, LVS matched, code-7 Q 42.0 worst (ss_cold) against at least 20 |
+
+The analog configurations judge Magic's own extraction, with one device a
+finger. The kit's varactor model gives an instance more loss the more
+fingers it holds, so that extraction reads the bank's Q higher (48.9 at tt)
+than the project's extraction with one instance a schematic transistor
+(37.3), which the macro's benches simulate.
+
+![rubvco_core](doc/layout_rubvco_core.png)
+
+![rubvco_bank](doc/layout_rubvco_bank.png)
 
 ## Getting started
 
 rubvco needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), ngspice
-45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Python 3 with
-numpy, GNU make, and `signoff`, the sign-off command that judges every
-figure against the specification.
+45 with XSPICE and vlnggen, xschem, Magic, KLayout, Verilator, Icarus
+Verilog, Python 3 with numpy, GNU make, and `signoff`, the sign-off command
+that judges every figure against the specification. Only SIGNOFF PASS is
+signed off.
+
+To build the netlists, the co-simulation library, the layouts and their
+extractions, run:
+
+```
+make all
+```
 
 To simulate the whole circuit at typical (the macro with the self-test
 logic in Verilator co-simulation, at code 3 and vtune 0.8 V), run:
@@ -91,35 +137,46 @@ logic in Verilator co-simulation, at code 3 and vtune 0.8 V), run:
 make top
 ```
 
-To pass the tests of the measurement scripts and the self-test logic, run:
+To pass the tests of the measurement scripts, the finger merge and the
+self-test logic, run:
 
 ```
 make test
 ```
 
-`make sim BENCH=sweep CORNER=ss_cold` runs any other bench at any corner.
-`.ci/run` installs what is missing, builds everything from source, runs the
-tests, then `signoff run signoff/rubvco.toml`, and prints signoff/pending.
+`make sim BENCH=sweep CORNER=ss_cold` runs any other bench at any corner,
+and `make crossings` runs the crossing corners. `.ci/run` installs what is
+missing, builds everything from source, runs the tests, then `signoff run`
+on every configuration in signoff/, and prints signoff/pending.
 
 ## Sign-off
 
 `signoff run signoff/rubvco.toml` holds every bench figure against the
 limits at tt, ss_cold and ff_hot, with eight fixed-seed mismatch samples
-where matching matters. Only SIGNOFF PASS is signed off. Until every part is
-built the verdict is SIGNOFF OPEN, and each item still open stands in
-signoff/pending with its figure and reason.
+where matching matters. signoff/rubvco_core.toml and signoff/rubvco_bank.toml
+check each drawn block alone. Until every part is built the verdict of
+signoff/rubvco.toml is SIGNOFF OPEN, and each item still open stands in
+signoff/pending with its reason.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 kicked in the upper-mode shape | band union, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage |
+| sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 kicked in the upper-mode shape | band union, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage, lowest off-switch terminal |
 | modes | tank, bias, buffer, AC of the primary with the core enabled | loop gain in the wanted and the upper mode |
-| phase_noise | tank, bias, buffer at codes 0 and 7 and both tuning ends | phase noise at 1 MHz with F, QL, Rp and Ps |
+| phase_noise | tank, bias, buffer at every code and both tuning ends | phase noise at 1 MHz with F, QL, Rp and Ps of the worst point |
 | startup | tank, bias, buffer from an operating point with en low | settling time and tail-gate droop |
 | top | whole macro with the logic | frequency, division ratio, power, clk_div after en falls |
 | selftest | whole macro in test mode with the short gate | scan word against the edges counted in the retimed gate |
-| pushing | tank, bias, buffer at vdd ± 50 mV | frequency pushing |
+| pushing | tank, bias, buffer at vdd +/- 50 mV | frequency pushing |
 | coil | coil model | L, Q and k at 2.44 GHz |
 | prescaler_op | bias, buffer, prescaler with a static input | Vds - Vdsat of every stacked device, parked converter margin and level |
+| bank_op | bank on the coil's secondary, operating point at every code | least DC bias of an off switch terminal |
+| core_gm | core fed through the coil, AC at 2.44 GHz (rubvco_core.toml) | negative conductance of the pair at the code-3 current |
+| bank_ac | bank, AC at 2.44 GHz (rubvco_bank.toml) | capacitance and Q at code 7 |
+
+Each configuration also plants a slip with a `[[fault]]` entry: the coil
+model with the full resistance in one half of the primary (caught by the
+primary Q row) and a tail unit of the core wired to the wrong bus (caught
+by LVS).
 
 ## Not built yet
 
@@ -129,18 +186,19 @@ signoff/pending with its figure and reason.
   code, the code 0 and code 7 limits and the 640 to 1440 window), the
   self-checking logic bench around the model, the Icarus reset test and the
   OpenROAD flow of the logic.
-- The layout of rubvco_core and rubvco_bank and their extracted netlists.
-- The four planted faults.
+- The planted faults of the model and the logic.
+- The datasheet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: core, bias, bank, buffer, CML divider, CML-to-CMOS converter, TSPC divider |
-| spice/ | hand-written levels above them (tank, prescaler, macro), the coil model and the wire loads |
+| spice/ | hand-written levels above them (tank, prescaler, macro) and the coil model |
+| layout/ | Magic Tcl scripts of the drawn core and bank, the finger merge and the layout plot |
 | rtl/ | self-test logic and its co-simulation wrapper |
 | benches/ | ngspice decks and their shared harnesses |
 | post/ | measurement scripts that turn bench records into figures |
-| tests/ | tests of the measurement scripts and the logic |
-| signoff/ | sign-off configuration, the limits and the pending list |
-| doc/ | design review, design notes, self-test logic and measurement guides |
+| tests/ | tests of the measurement scripts, the finger merge and the logic; planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the limits, the pending list and the crossing configuration |
+| doc/ | design review, design notes, crossing runs, self-test logic and measurement guides, layout pictures |

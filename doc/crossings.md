@@ -40,43 +40,38 @@ The switch sits at vdd/2 on its source and drain, so its threshold includes body
 
 ## Results of 2026-12-25
 
-The run started at 04:20 UTC and simulated the schematic of every block: the seven xschem leaf cells netlisted by `make netlists`, with junction areas and the estimated wire loads, and the coil model at L = 2.01 nH and Rdc = 2.704 ohm. These circuit files are the ones of commit 91b492b. No layout was simulated.
+The run started at 05:22 UTC and simulated the project's extraction of the drawn core and bank (Magic's netlist and capacitances with the fingers of each schematic transistor merged, `make extracted`) with the coil model at L = 1.853 nH, k = 0.85 and Rdc = 2.492 ohm, and the schematic of every other block. The circuit files are those of commit 66c9b9b. It was started with `-j 3` in place of the target's `-j 2`, with the same benches and corners as `make crossings`.
 
 | Row | Limit | Unit | ss_cold_hv | ff_hot_lv | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 2.30 | GHz | 2.134, met | 2.187, met | 2.231, met | 2.089, met |
-| coverage_high | at least 2.60 | GHz | 2.787, met | 2.791, met | 2.893, met | 2.690, met |
-| buffer_swing | at least 0.6 | V | 1.170, met | 1.157, met | 1.095, met | 1.208, met |
+| coverage_low | at most 2.3 | GHz | 2.137, met | 2.184, met | 2.228, met | 2.090, met |
+| coverage_high | at least 2.6 | GHz | 2.714, met | 2.716, met | 2.806, met | 2.628, met |
+| buffer_swing | at least 0.6 | V | 1.168, met | 1.173, met | 1.099, met | 1.203, met |
 | tank_mode | at most 0 | runs | 0, met | 0, met | 0, met | 0, met |
-| phase_noise | at most -110 | dBc/Hz | -124.0, met | -122.9, met | -123.6, met | -123.0, met |
-| phase_noise_stretch | at most -116 | dBc/Hz | -124.0, met | -122.9, met | -123.6, met | -123.0, met |
-| startup | at most 200 | ns | 10.1, met | 12.2, met | 9.7, met | 13.2, met |
-| function_typical (tt only) | 2.30 to 2.60 | GHz | 2.452, met | 2.504, met | 2.553, met | 2.401, met |
-| function_corners | 15.99 to 16.01 | ratio | 16.0001, met | 16.0000, met | 16.0000, met | 16.0000, met |
-| power (tt only) | at most 22 | mW | 17.62, met | 13.91, met | 13.45, met | 22.66, missed |
-| pushing_stretch | at most 30 | MHz/V | 4.68, met | 5.89, met | 6.74, met | 5.85, met |
-| coil_q_primary (tt only) | 9.8 to 10.2 | | 10.00, met | 10.00, met | 10.00, met | 10.00, met |
-| coil_q_secondary (tt only) | 9.8 to 10.2 | | 9.95, met | 9.95, met | 9.95, met | 9.95, met |
-| loop_gain_wanted | at least 2 | | 2.712, met | 2.472, met | 2.784, met | 2.398, met |
-| loop_gain_upper | at most 0.6 | | 0.578, met | 0.460, met | 0.622, missed | 0.433, met |
-| division_everywhere | at most 0.01 | | 0.0008, met | 0.0010, met | 0.0002, met | 0.0034, met |
-| amplitude_max | at most 1.3 | V | 1.109, met | 1.081, met | 1.149, met | 1.038, met |
-| amplitude_min | at least 0.6 | V | 0.782, met | 0.778, met | 0.789, met | 0.768, met |
-| oxide_max | at most 2.0 | V | 1.921, met | 1.810, met | 1.840, met | 1.934, met |
+| phase_noise | at most -110 | dBc/Hz | -124.5, met | -123.4, met | -124.1, met | -123.6, met |
+| phase_noise_stretch (stretch) | at most -116 | dBc/Hz | -124.5, met | -123.4, met | -124.1, met | -123.6, met |
+| startup | at most 200 | ns | 11.13, met | 13.17, met | 10.63, met | 13.78, met |
+| function_typical (tt only) | 2.3 to 2.6 | GHz | 2.415, met | 2.462, met | 2.508, met | 2.367, met |
+| function_corners | 15.99 to 16.01 | ratio | 16.00, met | 16.00, met | 16.00, met | 16.00, met |
+| power (tt only) | at most 22 | mW | 17.59, met | 13.88, met | 13.48, met | 22.47, missed |
+| pushing_stretch (stretch) | at most 30 | MHz/V | 5.641, met | 5.251, met | 7.529, met | 5.113, met |
+| coil_q_primary (tt only) | 9.8 to 10.2 |  | 10.01, met | 10.01, met | 10.01, met | 10.01, met |
+| coil_q_secondary (tt only) | 9.8 to 10.2 |  | 9.969, met | 9.969, met | 9.969, met | 9.969, met |
+| loop_gain_wanted | at least 2 |  | 2.808, met | 2.522, met | 2.877, met | 2.467, met |
+| loop_gain_upper | at most 0.6 |  | 0.422, met | 0.338, met | 0.449, met | 0.321, met |
+| division_everywhere | at most 0.01 |  | 0.0009, met | 0.0014, met | 0.0002, met | 0.0024, met |
+| amplitude_max | at most 1.3 | V | 1.104, met | 1.058, met | 1.128, met | 1.007, met |
+| amplitude_min | at least 0.6 | V | 0.774, met | 0.808, met | 0.776, met | 0.792, met |
+| oxide_max | at most 2.0 | V | 1.930, met | 1.802, met | 1.831, met | 1.940, met |
 | clk_div_static_en_low | at most 0 | edges | 0, met | 0, met | 0, met | 0, met |
-| off_switch_min | at least 0 | V | 0.355, met | 0.285, met | 0.183, met | 0.459, met |
-| bank_off_bias | at least 0.6 | V | 0.980, met | 0.802, met | 0.798, met | 0.983, met |
-| prescaler_headroom | at least 50 | mV | 230.4, met | 108.6, met | 72.3, met | 67.3, met |
+| off_switch_min | at least 0 | V | 0.433, met | 0.347, met | 0.275, met | 0.509, met |
+| bank_off_bias | at least 0.6 | V | 0.981, met | 0.803, met | 0.799, met | 0.984, met |
+| prescaler_headroom | at least 50 | mV | 230.4, met | 108.6, met | 72.32, met | 67.32, met |
 
-Two rows are missed:
+One row is missed. power is 22.47 mW at ff_passive_high against 22 mW. The specification states power at tt only, so the row gates nothing at sign-off, but the macro draws more than the specified power at the fast, hot, high-supply crossing because every sink follows the bench reference through a mirror that is stronger at ff. It is listed in signoff/pending.
 
-- loop_gain_upper is 0.622 at ss_passive_low against at most 0.6. The worst point is code 7 at vtune 1.4 V, and code 6 at 1.4 V follows with 0.594. Low capacitors leave less primary capacitance against the upper mode, and the slow, cold pair has the most gm per unit current. The circuit still oscillated in the wanted mode at this crossing (the sweep's upper-mode start at code 7, vtune 1.4 V settled at 2.23 GHz, and wrong_mode is 0), but the rule that sizes the pair is broken.
-- power is 22.66 mW at ff_passive_high against 22 mW. The specification states power at tt only, so this row does not gate sign-off, but the macro draws more than the specified power at the fast, hot, high-supply crossing.
+Every other row is met at every crossing. The smallest margins are coverage_high at ff_passive_high (2.628 GHz against at least 2.60 GHz), oxide_max at ff_passive_high (1.940 V against 2.0 V) and prescaler_headroom at ff_passive_high (67.3 mV against 50 mV). Mismatch and selftest were not run at the crossings.
 
-Every other row is met at every crossing. The smallest margins are prescaler_headroom at ff_passive_high (67.3 mV against 50 mV), oxide_max at ff_passive_high (1.934 V against 2.0 V) and coverage_low at ss_passive_low (2.231 GHz against 2.30 GHz).
+An earlier run of 2026-12-25 on the schematic of every block, with the coil at 2.01 nH and k = 0.8, found the upper-mode loop gain at 0.622 at ss_passive_low against at most 0.6. The coil coupling was raised to 0.85 for it (see doc/design_notes.md), and the run above gives 0.449 there.
 
-The sweep of this run probed the gate oxides of the bank switches of bits 0 and 2 only. The bench has probed bit 1 as well since then, and in a later sweep at ff_hot (coil at 1.90 nH) the bit 1 switch read 1.906 V against 1.905 V for the other two, so the oxide_max figures above may be low by about 1 mV.
-
-One figure that no row holds moved at a crossing. In prescaler_op at ff_hot_lv, with the prescaler input static, clk_div does not stay at the rail: it falls from 1.62 V at 100 ns to 1.37 V at 300 ns (static_clk_div_pp_mv = 229 mV between 200 and 300 ns), while the converter output stays at ground and the first TSPC output stays at vdd. The same figure is 0.005 mV or less at the other three crossings and 0.39 mV at ff_hot. By the end of the record clk_div had not fallen to half the supply, and the top bench, whose record ends 170 ns after en falls, counts no clk_div edge at this crossing. A longer idle time was not simulated.
-
-In phase_noise, the amplitude of every point settled within 0.1% of its final value by 16.9 ns at the latest (ff_passive_high), before the 18 ns start of the averaging window.
+One figure that no row holds moves at a crossing. In prescaler_op at ff_hot_lv, with the prescaler input static, clk_div does not stay at the rail: static_clk_div_pp_mv is 229 mV between 200 and 300 ns, against 0.005 mV or less at the other three crossings. The second TSPC stage is dynamic, and its output node leaks while the clock is still. The record ends before clk_div reaches half the supply, and top counts no clk_div edge after en falls at any crossing. A slow leak can give at most one edge after the clock stops, so a dead band still reads far outside the 640 to 1440 window of the pass rules. A longer idle time was not simulated.

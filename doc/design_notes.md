@@ -1,10 +1,10 @@
 # Design notes
 
 Each design failure met while building rubvco, with its cause and its fix.
-Figures come from the schematic (netlists of the xschem cells with junction
-areas and the estimated wire loads of spice/rubvco_wires.spice), run with
-`signoff sim signoff/rubvco.toml BENCH --corner tt` unless a note says
-otherwise.
+Figures come from `signoff sim signoff/rubvco.toml BENCH` at the corner
+named. Notes written before the core was drawn are on the schematic (the
+xschem cells with junction areas and estimated wire loads of the tank nets);
+later notes say when the core and the bank are extracted.
 
 ## Tank and core
 
@@ -19,9 +19,23 @@ otherwise.
 | The off bank switches lost their bias whenever another bit was on: the shared divider node fell to 0.16 V at codes 1 and 4 and 0.09 V at codes 3 and 6, and off switch terminals swung to -0.42 V (`sweep`, every corner) | All six bias resistors met at one node, and an on bit pulled its two resistors to ground through its pull-downs | Each bit takes its off bias from a divider on its own inverted control (vdd/2 while the bit is off, ground while it is on), with its own MIM to ground |
 | With that repair the largest oxide voltage rose to 2.004 V at ff_hot (`sweep`, ff_hot, codes 1, 3, 5 and 7) | An on switch now rests exactly at ground, its gate at the 1.98 V supply, and its terminals dip 24 mV below ground with the swing, so nothing was left of the 4 mV margin that the shared node had given | The last driver of each switch gate has a long pfet (W = 2, L = 0.5) against a 91 kohm resistor to ground, so an on gate sits about 0.1 V under vdd. The largest oxide voltage is 1.905 V (`sweep`, ff_hot) and the least amplitude moved by under 1% |
 | The lower end of the band union was 2.298 GHz at ff_hot, 2 MHz inside the 2.30 GHz limit (`sweep`, ff_hot) | The union at tt (2.163 to 2.802 GHz) sat high, so the fast corner used up the margin at the low end while the slow corner kept 85 MHz at the high end | The coil inductance is the one control that moves every band alike without touching the drawn core. At 2.065 nH (Rdc scaled with it to keep Q = 10) the schematic gave 2.262 and 2.642 GHz at the two corners (`sweep`, ff_hot and ss_cold) |
-| The drawn core moved every band down by 1.1 to 1.6%, so the upper end of the union fell to 2.601 GHz at ss_cold (`sweep` with the extracted core, ss_cold) | The layout adds about 77 fF across the primary, 47 fF of it between the MIM's plate connections, and the 30 fF estimates per tank net were dropped with it | The coil is 2.01 nH (Rdc 2.704 ohm), which centres the union between the limits |
+| The drawn core moved every band down by 1.1 to 1.6%, so the upper end of the union fell to 2.601 GHz at ss_cold (`sweep` with the extracted core, ss_cold) | The layout adds about 77 fF across the primary, 47 fF of it between the MIM's plate connections, and the 30 fF estimates per tank net were dropped with it | The coil went to 2.01 nH (Rdc 2.704 ohm) to centre the union again |
+| With the bank drawn too, the union at the two corners spanned only 2.220 (ff_hot) to 2.544 GHz (ss_cold), and at 1.90 nH it was 2.283 to 2.616 GHz, 17 and 16 MHz inside the limits (`sweep`, extracted core and bank) | The bank's secondary wiring holds 149 fF a side to ground, most of it the varactors' own poly and gate straps, against the 40 fF estimate. Fixed capacitance narrows the tuning ratio, and the MIM corners spread code 7 (11.5% from ss_cold to ff_hot) more than code 0 (7.5%) | See the next entry for the margin. The coil inductance sets where the union sits |
+| The upper-mode loop gain was 0.614 at the ss_passive_low crossing, over the 0.6 row (`modes`, extracted core and bank, coil at 1.90 nH, k = 0.8) | Low capacitors leave less primary capacitance against the upper mode, while the slow, cold pair has the most gm per unit current | The coil coupling is 0.85, inside the 0.7 to 0.92 of stacked coils (Integrated Inductors and Transformers, section 4.2). The smaller leakage inductance lowers the upper mode's impedance, so the upper-mode gain fell to 0.453 there and the wanted-mode gain rose to 2.54 at ss_cold (`modes`). The inductance is 1.853 nH to centre the union again |
+| Merging every finger of a varactor into one instance (W = 1152, nf = 288) read a bank Q of 11.4 at code 7, against 48.9 for Magic's single fingers and 32.8 for the schematic (`bank_ac`, tt) | The kit's model gives an accumulation-mode pfet a loss that grows with the finger count of one instance, so the count per instance changes the tank Q | The project's extraction merges fingers into one instance a schematic transistor (W = 96, nf = 24 for a varactor), which reads 37.3. The rest of the difference to the schematic is its nrd and nrs |
 
 The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
+
+### Coverage margin
+
+The design target is 25 MHz of margin at both ends of the union at every corner, on the extracted core. It was not reached. Three attempts are recorded, each with `sweep` at ss_cold and ff_hot:
+
+1. Coil at 2.065 nH with the schematic blocks: 38 MHz (low end, ff_hot) and 42 MHz (high end, ss_cold). Drawing the core and the bank took most of it away.
+2. Coil at 1.90 nH with the extracted core and bank: 17 and 16 MHz.
+3. One third more varactor (16 devices a side, added to the extracted bank with its wiring scaled) widened the tuning ratio by 0.6%, which would give about 23 MHz at each end. The least primary amplitude fell to 0.587 V at ss_cold, code 7, vtune 1.4 V, under the 0.6 V of the amplitude row, because the varactors are the lossiest part of the tank. The change was not kept.
+
+The margins of the signed-off circuit are in the README. A wider ratio needs less fixed capacitance on the secondary (a varactor drawn with less gate-strap area) or more tail current at codes 6 and 7 to pay for more varactor.
+
 
 ## Buffer and prescaler
 
