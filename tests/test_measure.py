@@ -624,20 +624,19 @@ def test_missing_column_fails():
         assert_fails(run_script("startup.py", folder))
 
 
-def test_missing_oxide_columns_fail():
+def assert_sweep_header_edit_fails(record, old, new):
     with tempfile.TemporaryDirectory() as folder:
         write_sweep(folder, lambda code, mv, kind: 0.5)
-        path = os.path.join(folder, "sweep_2_1400_diff.txt")
-        edit_line(path, 0, lambda line: line.replace("ox_", "vx_"))
+        edit_line(os.path.join(folder, record), 0, lambda line: line.replace(old, new))
         assert_fails(run_script("sweep.py", folder))
+
+
+def test_missing_oxide_columns_fail():
+    assert_sweep_header_edit_fails("sweep_2_1400_diff.txt", "ox_", "vx_")
 
 
 def test_missing_switch_column_fails():
-    with tempfile.TemporaryDirectory() as folder:
-        write_sweep(folder, lambda code, mv, kind: 0.5)
-        path = os.path.join(folder, "sweep_3_200_diff.txt")
-        edit_line(path, 0, lambda line: line.replace("sw_a2", "v(sw_a2)"))
-        assert_fails(run_script("sweep.py", folder))
+    assert_sweep_header_edit_fails("sweep_3_200_diff.txt", "sw_a2", "v(sw_a2)")
 
 
 def test_garbled_switch_column_fails():
