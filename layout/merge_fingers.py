@@ -54,6 +54,10 @@ def parse_mos(number, line):
             "model": words[5], "parameters": parameters}
 
 
+def group_key(model, length, gate, body, drain, source):
+    return (model.lower(), round(length, 12), gate, body, tuple(sorted((drain, source))))
+
+
 def schematic_fingers(text):
     """Finger counts of the schematic's transistors, keyed like the groups of merge()."""
     counts = {}
@@ -71,7 +75,7 @@ def schematic_fingers(text):
         if "l" not in sizes:
             raise MergeError(f"schematic line {number}: no L")
         drain, gate, source, body = words[1:5]
-        key = (words[5].lower(), round(sizes["l"], 12), gate, body, tuple(sorted((drain, source))))
+        key = group_key(words[5], sizes["l"], gate, body, drain, source)
         counts.setdefault(key, []).append(int(round(sizes.get("nf", 1.0))))
     return counts
 
@@ -102,8 +106,8 @@ def merge(text, schematic=None):
             in_top = True
         if in_top and head[:1] in ("x", "m") and MOS_MODEL.search(line):
             device = parse_mos(number, line)
-            terminals = tuple(sorted((device["drain"], device["source"])))
-            key = (device["model"].lower(), round(device["parameters"]["l"], 12), device["gate"], device["body"], terminals)
+            key = group_key(device["model"], device["parameters"]["l"], device["gate"], device["body"],
+                            device["drain"], device["source"])
             if key not in groups:
                 groups[key] = []
                 kept.append(("group", key))
