@@ -10,7 +10,7 @@ NETLISTS := $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
 
 all: netlists cosim layout extracted
 
-# tests of the measurement scripts and the self-test logic
+# tests of the measurement scripts, the finger merge and the self-test logic
 test: test-measure test-rtl test-layout
 
 # the whole circuit at typical
