@@ -19,7 +19,7 @@ make crossings
 
 The results go to build/signoff/crossings (set `CROSSING_OUT` to change it), with the table of rows in spec/table.md and every figure in spec/values.csv. The target exits with an error when a row is missed. A run takes about 35 minutes on two cores (67 CPU-minutes).
 
-The configuration is signoff/crossings/rubvco_crossings.toml. It includes the locked signoff/rubvco.limits.toml, so the locked rows and their limits are the same as in sign-off, and it copies the benches (less selftest), the library and the project rows of signoff/rubvco.toml. `signoff lock` passes with it in place. CI runs only the configurations directly under signoff/, so it never runs this one. When a bench or a project row is added to signoff/rubvco.toml, add it here too.
+The configuration is signoff/crossings/rubvco_crossings.toml. It includes signoff/rubvco.toml, and through it the locked signoff/rubvco.limits.toml, so the benches, the drawn cells, the locked rows and the project rows are exactly those of sign-off, and it adds only the four corners. `signoff lock` passes with it in place. CI runs only the configurations directly under signoff/, so it never runs this one.
 
 The run uses `--samples 0`, so the mismatch rows (coverage, buffer swing and the parked converter under mismatch) are left out. Rows that the specification states at tt only (function_typical, power and the coil Q rows) are still evaluated at each crossing, because `--corner` replaces every row's own corners. Their figures are shown for information and gate nothing.
 
