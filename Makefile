@@ -10,8 +10,8 @@ NETLISTS := $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
 
 all: netlists cosim layout extracted
 
-# tests of the measurement scripts, the finger merge and the self-test logic
-test: test-measure test-rtl test-layout
+# tests of the measurement scripts, the model, the finger merge and the self-test logic
+test: test-measure test-model test-rtl test-layout
 
 # the whole circuit at typical
 top: all
@@ -65,6 +65,21 @@ test-rtl:
 
 test-measure:
 	python3 tests/test_measure.py
+
+# real-number model
+
+.PHONY: test-model model-params
+
+test-model:
+	python3 tests/test_model.py
+
+# Characterise the blocks at tt and keep the parameters as the logic bench's
+# test input. The file says which script wrote it.
+MODEL_PARAMS_OUT := build/signoff/model_params
+
+model-params: all
+	signoff sim signoff/rubvco.toml model_fit --corner tt --samples 0 --out $(MODEL_PARAMS_OUT)
+	cp $(MODEL_PARAMS_OUT)/spec/model_fit/tt/model.params tests/cases/rubvco_model_tt.params
 
 # drawn core
 

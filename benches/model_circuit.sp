@@ -1,0 +1,44 @@
+rubvco model comparison, transistor circuit
+* The macro as in the sweep (extracted core and bank, the other blocks
+* schematic, LO and clk_div loads) at the band codes and tuning voltages
+* that the model is compared at. Frequency and amplitude are taken over the
+* last half of each record, 20 ns after a 1 mA kick.
+.include header.spice
+.include netlist.spice
+.include levels.spice
+.include kit_cells.spice
+.include macro_harness.spice
+.include band_bits.spice
+.param vtune_mv=800 code=3
+
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Xdut vdd 0 ibias vtune en b0 b1 b2 lo_p lo_n clk_div rubvco
+
+* counter clock input
+Xclock_load clk_div 0 0 vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_2
+Cclk_div clk_div 0 10f
+Cclk_buffered clk_buffered 0 10f
+
+Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+foreach code 0 3 7
+  foreach mv 200 800 1400
+    alterparam code=$code
+    alterparam vtune_mv=$mv
+    reset
+    tran 5p 40n
+    let tank_p = v(xdut.tank_p)
+    let tank_n = v(xdut.tank_n)
+    wrdata model_circuit_{$code}_{$mv}.txt tank_p tank_n
+    echo "model comparison point code $code vtune $mv mV done"
+    destroy all
+  end
+end
+quit
+.endc
+.end

@@ -1,0 +1,136 @@
+rubvco model characterisation, primary side
+* The enabled core (one copy for each tail state b1 b2 = 00, 10, 01, 11) and
+* the primary loads (buffer with the LO load, prescaler with the clk_div
+* load) are each driven with a differential sine around vdd at the primary
+* amplitudes that the model interpolates between. The fundamental current
+* gives each block's large-signal capacitance and conductance, and its mean
+* gives the tail current. A replica of each core state into an AC short gives
+* the differential noise current.
+.include header.spice
+.include netlist.spice
+.include levels.spice
+.include kit_cells.spice
+.param amp=0.9 freq=2.44e9
+
+Vdd vdd 0 {vdd}
+
+* differential drive around vdd through 1 ohm
+.subckt model_drive p n vdd amp=0.9 freq=2.44e9
+Vp dp vdd sin(0 {amp/2} {freq})
+Vn dn vdd sin(0 {-amp/2} {freq})
+Rp dp p 1
+Rn dn n 1
+.ends
+
+* enabled core with its own bias, tail state set by b1 and b2
+.subckt model_core p n vdd b1v=0 b2v=0
+Iref vdd ibias_src 100u
+Rref ibias_src ibias 1k
+Xbias ibias bias_tail bias_n vdd 0 rubvco_bias
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vb1 b1_src 0 {b1v}
+Rb1 b1_src b1 1k
+Vb2 b2_src 0 {b2v}
+Rb2 b2_src b2 1k
+Xcore p n bias_tail en b2 b1 vdd 0 rubvco_core
+.ends
+
+* replica core into an AC short, sensed as (i_p - i_n)/2
+.subckt model_core_noise sense vdd b1v=0 b2v=0
+Iref vdd ibias_src 100u
+Rref ibias_src ibias 1k
+Xbias ibias bias_tail bias_n vdd 0 rubvco_bias
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vb1 b1_src 0 {b1v}
+Rb1 b1_src b1 1k
+Vb2 b2_src 0 {b2v}
+Rb2 b2_src b2 1k
+Xcore p n bias_tail en b2 b1 vdd 0 rubvco_core
+Vshort_p vdd p 0
+Vshort_n vdd n 0
+Hsense_p sense mid Vshort_p 0.5
+Hsense_n mid 0 Vshort_n -0.5
+Rsense sense 0 1e12
+.ends
+
+Xdrive0 p0 n0 vdd model_drive amp={amp} freq={freq}
+Xcore0 p0 n0 vdd model_core b1v=0 b2v=0
+Xdrive1 p1 n1 vdd model_drive amp={amp} freq={freq}
+Xcore1 p1 n1 vdd model_core b1v={vdd} b2v=0
+Xdrive2 p2 n2 vdd model_drive amp={amp} freq={freq}
+Xcore2 p2 n2 vdd model_core b1v=0 b2v={vdd}
+Xdrive3 p3 n3 vdd model_drive amp={amp} freq={freq}
+Xcore3 p3 n3 vdd model_core b1v={vdd} b2v={vdd}
+
+* buffer, LO load and prescaler as in the macro
+Xdrive_load pl nl vdd model_drive amp={amp} freq={freq}
+Iref_load vdd ibias_load_src 100u
+Rref_load ibias_load_src ibias_load 1k
+Xbias_load ibias_load bias_tail_load bias_n_load vdd 0 rubvco_bias
+Xbuffer pl nl lo_p lo_n bias_n_load vdd 0 rubvco_buffer
+Xprescaler lo_p lo_n clk_div bias_n_load vdd 0 rubvco_prescaler
+Vmix_source mix_source 0 0.4
+XMq1 vdd lo_p mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMq2 vdd lo_n mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMq3 vdd lo_n mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMq4 vdd lo_p mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+Clo_p lo_p 0 50f
+Clo_n lo_n 0 50f
+Xclock_load clk_div 0 0 vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_2
+Cclk_div clk_div 0 10f
+Cclk_buffered clk_buffered 0 10f
+
+* noise replicas and the reference source that .noise needs
+Xnoise0 sense0 vdd model_core_noise b1v=0 b2v=0
+Xnoise1 sense1 vdd model_core_noise b1v={vdd} b2v=0
+Xnoise2 sense2 vdd model_core_noise b1v=0 b2v={vdd}
+Xnoise3 sense3 vdd model_core_noise b1v={vdd} b2v={vdd}
+Iref_noise 0 noise_ref dc 0 ac 1
+Rref_noise noise_ref 0 1k
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* drive every block at each amplitude
+* Six cycles at 2.44 GHz settle the drive; the fit takes the last two.
+foreach amp 0.6 0.9 1.2
+  alterparam amp=$amp
+  reset
+  tran 2p 2.46n 0 2p
+  let v0 = v(p0) - v(n0)
+  let i0 = -(i(v.xdrive0.vp) - i(v.xdrive0.vn))/2
+  let d0 = -(i(v.xdrive0.vp) + i(v.xdrive0.vn))
+  let v1 = v(p1) - v(n1)
+  let i1 = -(i(v.xdrive1.vp) - i(v.xdrive1.vn))/2
+  let d1 = -(i(v.xdrive1.vp) + i(v.xdrive1.vn))
+  let v2 = v(p2) - v(n2)
+  let i2 = -(i(v.xdrive2.vp) - i(v.xdrive2.vn))/2
+  let d2 = -(i(v.xdrive2.vp) + i(v.xdrive2.vn))
+  let v3 = v(p3) - v(n3)
+  let i3 = -(i(v.xdrive3.vp) - i(v.xdrive3.vn))/2
+  let d3 = -(i(v.xdrive3.vp) + i(v.xdrive3.vn))
+  let vl = v(pl) - v(nl)
+  let il = -(i(v.xdrive_load.vp) - i(v.xdrive_load.vn))/2
+  wrdata model_primary_{$amp}.txt v0 i0 d0 v1 i1 d1 v2 i2 d2 v3 i3 d3 vl il
+  echo "model primary characterisation at $amp V done"
+  destroy all
+end
+
+* noise current of each enabled core state
+* KLU breaks .noise, so the default sparse solver is kept here.
+foreach state 0 1 2 3
+  reset
+  noise v(sense$state) Iref_noise lin 11 2.0e9 3.0e9
+  setplot noise1
+  let si = onoise_spectrum
+  wrdata model_noise_{$state}.txt si
+  destroy all
+end
+echo "model core noise done"
+quit
+.endc
+.end

@@ -1,0 +1,299 @@
+// rubvco real-number model
+`timescale 1ns / 1ps
+
+// PARAMS is left untyped because Icarus cannot bind a parent's parameter to a
+// string-typed one.
+module rubvco_model #(
+    parameter PARAMS = "tests/cases/rubvco_model_tt.params"
+) (
+    input  real        vdd,
+    input  real        temp,
+    input  real        vtune,
+    input  logic       en,
+    input  logic [2:0] band,
+    output logic       clk_div,
+    output real        f_vco,
+    output real        amplitude,
+    output real        pn_1mhz
+);
+
+  localparam int CoilPoints = 9;
+  localparam int PrimaryAmps = 3;
+  localparam int States = 4;
+  localparam int NoisePoints = 11;
+  localparam int Tunes = 7;
+  localparam int BankAmps = 3;
+  localparam int Codes = 8;
+  localparam int Passes = 40;
+  localparam real Pi = 3.141592653589793;
+  localparam real Boltzmann = 1.380649e-23;
+  localparam real OffsetHz = 1.0e6;
+  localparam real Divide = 16.0;
+
+  // characterised blocks
+  real vdd_char, temp_char;
+  real coil_freq[CoilPoints], coil_l1[CoilPoints], coil_l2[CoilPoints];
+  real coil_k[CoilPoints], coil_r1[CoilPoints], coil_r2[CoilPoints];
+  real primary_amp[PrimaryAmps];
+  real core_c[States*PrimaryAmps], core_g[States*PrimaryAmps];
+  real core_itail[States], core_c_per_v[States], core_c_per_c[States];
+  real core_itail_per_v[States], core_itail_per_c[States];
+  real noise_freq[NoisePoints], core_noise[States*NoisePoints];
+  real load_c[PrimaryAmps], load_g[PrimaryAmps];
+  real bank_vtune[Tunes], bank_amp[BankAmps];
+  real bank_c[Codes*Tunes*BankAmps], bank_g[Codes*Tunes*BankAmps];
+
+  real row[];
+  logic loaded = 1'b0;
+
+  // read one row of the parameter file
+  task automatic read_row(input int fd, input string name, input int count);
+    string key;
+    int found;
+    int items;
+    real value;
+    items = $fscanf(fd, "%s %d", key, found);
+    if (items != 2 || key != name || found != count)
+      $fatal(1, "rubvco_model: %s: expected row %s with %0d values, read '%s' %0d", PARAMS, name, count, key,
+             found);
+    row = new[count];
+    for (int i = 0; i < count; i++) begin
+      if ($fscanf(fd, "%g", value) != 1) $fatal(1, "rubvco_model: %s: row %s value %0d unreadable", PARAMS, name, i);
+      row[i] = value;
+    end
+  endtask
+
+  string header, corner, line;
+  int fd;
+
+  initial begin
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "rubvco_model: cannot open parameter file %s", PARAMS);
+
+    // skip the comment lines above the header
+    line = "#";
+    while (line.len() > 0 && line[0] == "#") begin
+      if ($fgets(line, fd) == 0) $fatal(1, "rubvco_model: %s is empty", PARAMS);
+    end
+    if ($sscanf(line, "%s %s", header, corner) != 2 || header != "rubvco_model_parameters")
+      $fatal(1, "rubvco_model: %s is not a parameter file", PARAMS);
+
+    read_row(fd, "vdd_v", 1); vdd_char = row[0];
+    read_row(fd, "temp_c", 1); temp_char = row[0];
+    read_row(fd, "coil_freq_hz", CoilPoints); foreach (coil_freq[i]) coil_freq[i] = row[i];
+    read_row(fd, "coil_l1_h", CoilPoints); foreach (coil_l1[i]) coil_l1[i] = row[i];
+    read_row(fd, "coil_l2_h", CoilPoints); foreach (coil_l2[i]) coil_l2[i] = row[i];
+    read_row(fd, "coil_k", CoilPoints); foreach (coil_k[i]) coil_k[i] = row[i];
+    read_row(fd, "coil_r1_ohm", CoilPoints); foreach (coil_r1[i]) coil_r1[i] = row[i];
+    read_row(fd, "coil_r2_ohm", CoilPoints); foreach (coil_r2[i]) coil_r2[i] = row[i];
+    read_row(fd, "primary_amp_v", PrimaryAmps); foreach (primary_amp[i]) primary_amp[i] = row[i];
+    read_row(fd, "core_c_f", States * PrimaryAmps); foreach (core_c[i]) core_c[i] = row[i];
+    read_row(fd, "core_g_s", States * PrimaryAmps); foreach (core_g[i]) core_g[i] = row[i];
+    read_row(fd, "core_itail_a", States); foreach (core_itail[i]) core_itail[i] = row[i];
+    read_row(fd, "core_c_per_v", States); foreach (core_c_per_v[i]) core_c_per_v[i] = row[i];
+    read_row(fd, "core_c_per_c", States); foreach (core_c_per_c[i]) core_c_per_c[i] = row[i];
+    read_row(fd, "core_itail_per_v", States); foreach (core_itail_per_v[i]) core_itail_per_v[i] = row[i];
+    read_row(fd, "core_itail_per_c", States); foreach (core_itail_per_c[i]) core_itail_per_c[i] = row[i];
+    read_row(fd, "noise_freq_hz", NoisePoints); foreach (noise_freq[i]) noise_freq[i] = row[i];
+    read_row(fd, "core_noise_a2_hz", States * NoisePoints); foreach (core_noise[i]) core_noise[i] = row[i];
+    read_row(fd, "load_c_f", PrimaryAmps); foreach (load_c[i]) load_c[i] = row[i];
+    read_row(fd, "load_g_s", PrimaryAmps); foreach (load_g[i]) load_g[i] = row[i];
+    read_row(fd, "bank_vtune_v", Tunes); foreach (bank_vtune[i]) bank_vtune[i] = row[i];
+    read_row(fd, "bank_amp_v", BankAmps); foreach (bank_amp[i]) bank_amp[i] = row[i];
+    read_row(fd, "bank_c_f", Codes * Tunes * BankAmps); foreach (bank_c[i]) bank_c[i] = row[i];
+    read_row(fd, "bank_g_s", Codes * Tunes * BankAmps); foreach (bank_g[i]) bank_g[i] = row[i];
+    read_row(fd, "end", 0);
+    $fclose(fd);
+    loaded = 1'b1;
+  end
+
+  // place x on a grid: lower index and clamped fraction
+  function automatic real clamp_fraction(input real x, input real low, input real high);
+    real fraction;
+    fraction = (x - low) / (high - low);
+    return fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
+  endfunction
+
+  function automatic real blend(input real low, input real high, input real fraction);
+    return low + fraction * (high - low);
+  endfunction
+
+  function automatic int coil_index(input real freq);
+    int i = 0;
+    while (i < CoilPoints - 2 && freq > coil_freq[i+1]) i++;
+    return i;
+  endfunction
+
+  function automatic int primary_index(input real amp);
+    int i = 0;
+    while (i < PrimaryAmps - 2 && amp > primary_amp[i+1]) i++;
+    return i;
+  endfunction
+
+  function automatic int noise_index(input real freq);
+    int i = 0;
+    while (i < NoisePoints - 2 && freq > noise_freq[i+1]) i++;
+    return i;
+  endfunction
+
+  function automatic int tune_index(input real tune);
+    int i = 0;
+    while (i < Tunes - 2 && tune > bank_vtune[i+1]) i++;
+    return i;
+  endfunction
+
+  function automatic int bank_amp_index(input real amp);
+    int i = 0;
+    while (i < BankAmps - 2 && amp > bank_amp[i+1]) i++;
+    return i;
+  endfunction
+
+  // coil values at a frequency
+  task automatic coil_at(input real freq, output real l1, output real l2, output real k, output real r1,
+                         output real r2);
+    int i;
+    real fraction;
+    i = coil_index(freq);
+    fraction = clamp_fraction(freq, coil_freq[i], coil_freq[i+1]);
+    l1 = blend(coil_l1[i], coil_l1[i+1], fraction);
+    l2 = blend(coil_l2[i], coil_l2[i+1], fraction);
+    k = blend(coil_k[i], coil_k[i+1], fraction);
+    r1 = blend(coil_r1[i], coil_r1[i+1], fraction);
+    r2 = blend(coil_r2[i], coil_r2[i+1], fraction);
+  endtask
+
+  // primary capacitance and load conductance at a primary amplitude
+  task automatic primary_at(input int state, input real amp, output real c_core, output real g_load);
+    int i;
+    real fraction;
+    i = primary_index(amp);
+    fraction = clamp_fraction(amp, primary_amp[i], primary_amp[i+1]);
+    c_core = blend(core_c[state*PrimaryAmps+i], core_c[state*PrimaryAmps+i+1], fraction)
+           + blend(load_c[i], load_c[i+1], fraction);
+    g_load = blend(load_g[i], load_g[i+1], fraction);
+  endtask
+
+  // bank capacitance and conductance at a code, tuning voltage and secondary amplitude
+  task automatic bank_at(input int code, input real tune, input real amp, output real c2, output real g2);
+    int t, a, base_low, base_high;
+    real tune_fraction, amp_fraction;
+    t = tune_index(tune);
+    a = bank_amp_index(amp);
+    tune_fraction = clamp_fraction(tune, bank_vtune[t], bank_vtune[t+1]);
+    amp_fraction = clamp_fraction(amp, bank_amp[a], bank_amp[a+1]);
+    base_low = (code * Tunes + t) * BankAmps + a;
+    base_high = base_low + BankAmps;
+    c2 = blend(blend(bank_c[base_low], bank_c[base_low+1], amp_fraction),
+               blend(bank_c[base_high], bank_c[base_high+1], amp_fraction), tune_fraction);
+    g2 = blend(blend(bank_g[base_low], bank_g[base_low+1], amp_fraction),
+               blend(bank_g[base_high], bank_g[base_high+1], amp_fraction), tune_fraction);
+  endtask
+
+  // core noise current density at a frequency
+  function automatic real noise_at(input int state, input real freq);
+    int i;
+    i = noise_index(freq);
+    return blend(core_noise[state*NoisePoints+i], core_noise[state*NoisePoints+i+1],
+                 clamp_fraction(freq, noise_freq[i], noise_freq[i+1]));
+  endfunction
+
+  // lower mode of the coupled tank: (1 - k^2) w^4 - (w1^2 + w2^2) w^2 + w1^2 w2^2 = 0
+  function automatic real lower_mode_hz(input real l1, input real l2, input real k, input real c1, input real c2);
+    real w1_sq, w2_sq, sum, w_sq;
+    w1_sq = 1.0 / (l1 * c1);
+    w2_sq = 1.0 / (l2 * c2);
+    sum = w1_sq + w2_sq;
+    w_sq = (sum - $sqrt(sum * sum - 4.0 * (1.0 - k * k) * w1_sq * w2_sq)) / (2.0 * (1.0 - k * k));
+    return $sqrt(w_sq) / (2.0 * Pi);
+  endfunction
+
+  // secondary over primary voltage in the lower mode
+  function automatic real mode_ratio(input real w, input real l1, input real l2, input real k, input real c1,
+                                     input real c2);
+    return (1.0 - w * w * l1 * c1) / (w * w * k * $sqrt(l1 * l2) * c2);
+  endfunction
+
+  // operating point of one band, tuning voltage, supply and temperature
+  task automatic operating_point(input int code, input real tune, input real supply, input real celsius, output real freq,
+                       output real amp, output real noise_dbc);
+    int state;
+    real l1, l2, k, r1, r2, c1, c2, g2, g_load, w, ratio, amp2, itail, rp, g_coil, quality, factor, power, kt, si;
+    state = ((code >> 1) & 1) + 2 * ((code >> 2) & 1);
+    itail = core_itail[state] + core_itail_per_v[state] * (supply - vdd_char)
+          + core_itail_per_c[state] * (celsius - temp_char);
+    amp = primary_amp[PrimaryAmps/2];
+    freq = coil_freq[CoilPoints/2];
+    bank_at(code, tune, amp, c2, g2);
+    rp = 0.0;
+    ratio = 1.0;
+
+    for (int pass = 0; pass < Passes; pass++) begin
+      // coil at the present frequency
+      coil_at(freq, l1, l2, k, r1, r2);
+
+      // primary capacitance at the primary amplitude
+      primary_at(state, amp, c1, g_load);
+      c1 = c1 + core_c_per_v[state] * (supply - vdd_char) + core_c_per_c[state] * (celsius - temp_char);
+
+      // The varactor sees the secondary swing, which the mode shape sets.
+      w = 2.0 * Pi * freq;
+      ratio = mode_ratio(w, l1, l2, k, c1, c2);
+      amp2 = ratio * amp;
+      bank_at(code, tune, amp2, c2, g2);
+
+      freq = lower_mode_hz(l1, l2, k, c1, c2);
+      w = 2.0 * Pi * freq;
+      ratio = mode_ratio(w, l1, l2, k, c1, c2);
+
+      // tank resistance at the primary: loads, bank and coil loss
+      g_coil = w * w * (r1 * c1 * c1 + r2 * c2 * c2 * ratio * ratio);
+      rp = 1.0 / (g_load + ratio * ratio * g2 + g_coil);
+
+      // Amplitude of the switching pair, (2/pi) Itail Rp, limited by the supply.
+      // Half steps keep the amplitude and varactor loop from ringing.
+      amp = 0.5 * amp + 0.5 * ((2.0 / Pi * itail * rp < supply) ? 2.0 / Pi * itail * rp : supply);
+    end
+
+    // Leeson form with the loaded Q of both resonators
+    quality = w * rp * (c1 + ratio * ratio * c2);
+    kt = Boltzmann * (celsius + 273.15);
+    si = noise_at(state, freq);
+    factor = 1.0 + si * rp / (4.0 * kt);
+    power = amp * amp / (2.0 * rp);
+    noise_dbc = 10.0 * $log10(2.0 * factor * kt / power * (1.0 + (freq / (2.0 * quality * OffsetHz)) ** 2));
+  endtask
+
+  // follow the inputs
+  always @(loaded, vdd, temp, vtune, en, band) begin
+    real freq, amp, noise_dbc;
+    if (loaded) begin
+      operating_point(int'(band), vtune, vdd, temp, freq, amp, noise_dbc);
+      f_vco = en ? freq : 0.0;
+      amplitude = en ? amp : 0.0;
+      pn_1mhz = noise_dbc;
+    end else begin
+      f_vco = 0.0;
+      amplitude = 0.0;
+      pn_1mhz = 0.0;
+    end
+  end
+
+  // prescaled clock
+  // Each half period is scheduled from an exact real edge time, so that the
+  // 1 ps time precision does not accumulate into the frequency.
+  initial clk_div = 1'b0;
+
+  always begin
+    real next_edge;
+    wait (f_vco > 0.0);
+    next_edge = $realtime + 0.5e9 * Divide / f_vco;
+    while (f_vco > 0.0) begin
+      #(next_edge - $realtime);
+      if (f_vco > 0.0) begin
+        clk_div = ~clk_div;
+        next_edge = next_edge + 0.5e9 * Divide / f_vco;
+      end
+    end
+  end
+
+endmodule
