@@ -81,6 +81,13 @@ model-params: all
 	signoff sim signoff/rubvco.toml model_fit --corner tt --samples 0 --out $(MODEL_PARAMS_OUT)
 	cp $(MODEL_PARAMS_OUT)/spec/model_fit/tt/model.params tests/cases/rubvco_model_tt.params
 
+# self-test logic through the OpenROAD flow on sky130hd
+# make flow and the signoff bench share build/flow/work, so run one at a time.
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
 # drawn core
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -5,7 +5,8 @@ The plan of rubvco was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through the plan by hand with the
 kit's model parameters and ran no circuit simulation. A second reading of the
 plan and the specification added one more case (row 10), and a reading of
-the first circuit and of the plan for the drawn core added rows 11 to 16. The table below
+the first circuit and of the plan for the drawn core, the model and the
+logic added rows 11 to 17. The table below
 keeps every fault that was shown, its fix, and the bench or test that now
 covers it. Figures named in the last column come from the schematic unless
 the row says otherwise.
@@ -65,22 +66,24 @@ the row says otherwise.
      - With the short gate one count is 80 MHz, more than a band step, so a
        strict fall of the counts cannot be promised.
      - low
-     - Pass is to be judged with the long gate only, with short_gate
-       latched when a test starts. The latch is built; the pass rules are
-       not built yet.
-     - Open: the logic bench around the model is not built. The latch is
-       exercised by tests/test_selftest_rtl.sh.
+     - Pass is judged with the long gate only. short_gate is latched when a
+       test starts, and pass stays low when it was set, while done and the
+       scan words behave as usual.
+     - ``logic`` bench (row ``logic_bench``): the short-gate case around the
+       model and a short-gate case whose counts would pass a long gate,
+       both with pass 0 and every word exact.
    * - 6
      - A dead band reads 0 and a band in the upper mode reads far above the
        high limit, and both could pass. With a static input the first CML
        stage could free-run and give a plausible count.
      - high
-     - The pass rules are to hold every long-gate count inside 640 to 1440
-       (not built yet). The first CML stage carries a built-in input
-       offset, so a static input holds it still.
-     - ``top`` counts clk_div edges after en falls (project row
-       ``clk_div_static_en_low``). The pass-window cases of the logic bench
-       are open and listed in signoff/pending.
+     - Besides the strict fall and the two limits, every long-gate count
+       must lie inside 640 to 1440 (1.6 to 3.6 GHz). The first CML stage
+       carries a built-in input offset, so a static input holds it still.
+     - ``logic`` bench: dead bands at codes 0, 3 and 7, code 0 in the upper
+       mode (count 3360), counts of 1441 and 639, each with pass 0, and
+       counts at both window edges with pass 1. ``top`` counts clk_div
+       edges after en falls (row ``clk_div_static_en_low``).
    * - 7
      - An enable switch under the tail pulls the tail's inversion charge
        from the bias filter, and the filter's long RC recovers it long
@@ -97,9 +100,11 @@ the row says otherwise.
        logic is timed at, and division was planned only at mid band.
      - medium
      - ``sweep`` carries the whole prescaler and checks division at every
-       point. The flow is to time clk_div at 190 MHz (not built yet).
-     - ``sweep`` (project row ``division_everywhere``). The flow rows are
-       open and listed in signoff/pending.
+       point. The flow times clk_div at 200 MHz, because code 0 reaches
+       about 182 MHz after the prescaler at the fast corner and the
+       crossings.
+     - ``sweep`` (project row ``division_everywhere``) and ``flow`` (rows
+       ``flow_setup``, ``flow_hold`` and ``flow_route``).
    * - 9
      - The kit's MIM corners move the unit capacitance by about 12%, which
        the planned corner margin did not cover.
@@ -155,13 +160,20 @@ the row says otherwise.
    * - 14
      - A circuit fault planted in the schematic of a drawn block can turn
        no row red, because every bench simulates that block's extraction.
+       Swapping two bit weights leaves the set of bands, and so the union
+       ends, unchanged.
      - high
      - Circuit faults go into files that stay simulated as written (the
        coil model here), and slips in drawn blocks are planted in their
-       layout scripts.
+       layout scripts. The model's own figures have a short bench,
+       ``model_fit``, which also counts the codes whose model frequency
+       does not fall with code.
      - ``[[fault]]`` entries in signoff/rubvco.toml (coil resistance,
-       caught by ``coil_q_primary``) and signoff/rubvco_core.toml (a tail
-       unit on the wrong bus, caught by ``lvs``).
+       caught by ``coil_q_primary``; a coupling line dropped from the coil
+       model, caught by ``model_union_low``) and signoff/rubvco_core.toml
+       (a tail unit on the wrong bus, caught by ``lvs``). ``model_fit``
+       rows ``model_band_order``, ``model_union_low`` and
+       ``model_union_high``.
    * - 15
      - Magic extracts one device a finger, about 970 MOS devices in the
        core and bank against 81 schematic instances, which would multiply
@@ -184,6 +196,15 @@ the row says otherwise.
        1.98 V; ff, 85 C, 1.62 V; ss with low passives; ff with high
        passives).
      - ``make crossings``, results in doc/crossings.md.
+   * - 17
+     - With counts 20 to 35 apart, ``>=`` in place of ``>`` in the falling-count
+       rule passes every planned logic case.
+     - medium
+     - Cases with equal counts at codes 0 and 1 and at codes 6 and 7, whose
+       limits are met so that only the strict fall can fail them, and a
+       one-count step between codes 3 and 4 with pass 1.
+     - ``logic`` bench, and the planted fault
+       tests/faults/nonstrict_fall.patch, caught by ``logic_bench``.
 
 Cases worked through and found sound by the reviewers (power, switch
 on-resistance against tank Q, band overlap, buffer swing, phase noise by the

@@ -8,11 +8,8 @@ module rubvco_selftest (
     input  logic        test_mode,
     input  logic        short_gate,
     input  logic [2:0]  band_in,
-    // The limits are read only by the pass rules, which are not in this revision.
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [11:0] limit_high,
     input  logic [11:0] limit_low,
-    /* verilator lint_on UNUSEDSIGNAL */
     output logic [2:0]  band,
     output logic        scan_out,
     output logic        scan_valid,
@@ -29,6 +26,8 @@ module rubvco_selftest (
   localparam logic [3:0] WordLast = 4'd11;
   localparam logic [2:0] LastCode = 3'd7;
   localparam logic [11:0] CountFull = 12'hfff;
+  localparam logic [11:0] WindowLow = 12'd640;
+  localparam logic [11:0] WindowHigh = 12'd1440;
 
   typedef enum logic [2:0] {
     Idle,
@@ -52,10 +51,12 @@ module rubvco_selftest (
   logic        clear_meta;
   logic        count_clear;
   logic [11:0] count;
+  logic [11:0] previous_count;
+  logic        rules_met;
+  logic        count_ok;
 
   // Band select
   assign band = test_mode ? code : band_in;
-  assign pass = 1'b0;
 
   // Reference-domain sequencer
   assign take_count = (state == Hold) && (timer == HoldLast);
@@ -69,6 +70,7 @@ module rubvco_selftest (
       gate <= 1'b0;
       clear <= 1'b1;
       done <= 1'b0;
+      pass <= 1'b0;
     end else if (!test_mode) begin
       state <= Idle;
       timer <= '0;
@@ -76,6 +78,7 @@ module rubvco_selftest (
       gate <= 1'b0;
       clear <= 1'b1;
       done <= 1'b0;
+      pass <= 1'b0;
     end else begin
       timer <= timer + 8'd1;
       case (state)
@@ -120,6 +123,7 @@ module rubvco_selftest (
         Flush: begin
           if (!scan_valid) begin
             done <= 1'b1;
+            pass <= rules_met && !short_latched;
             state <= Finished;
           end
         end
@@ -128,6 +132,26 @@ module rubvco_selftest (
 
         default: state <= Idle;
       endcase
+    end
+  end
+
+  // Judge each count as it is taken
+  // The fixed window keeps a dead band or one in the upper mode from passing
+  // when the limits are set wide.
+  always_comb begin
+    count_ok = count >= WindowLow && count <= WindowHigh;
+    if (code == '0) count_ok = count_ok && count >= limit_high;
+    else count_ok = count_ok && count < previous_count;
+    if (code == LastCode) count_ok = count_ok && count <= limit_low;
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      previous_count <= '0;
+      rules_met <= 1'b0;
+    end else if (test_mode && take_count) begin
+      previous_count <= count;
+      rules_met <= count_ok && (code == '0 || rules_met);
     end
   end
 

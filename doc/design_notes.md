@@ -54,6 +54,33 @@ The margins of the signed-off circuit are in the README. A wider ratio needs les
 | Icarus printed a "sorry" for `unique case` | Icarus ignores the unique qualifier | The sequencer uses a plain case with a default branch |
 | The gate-opening check failed on every window | The check allowed one clk_div period of retiming delay, but the two-flop retimer adds up to two | The bound is two clk_div periods |
 | Icarus rejected a for loop with two loop variables | Icarus accepts one variable in a for initialiser | The window index is declared outside the loop |
+| Icarus stopped with "Unable to bind variable" when the logic bench passed its parameter-file path to the model | Icarus 13 cannot bind a parent's parameter to a child's `parameter string` | The model's PARAMS is untyped, and the logic bench takes the path from the MODEL_PARAMS macro that benches/logic.sh defines |
+| Every logic-bench run reported scan_valid wrong in 84 cycles | The bench expected word k within code k's cycles, but word k is shifted out from B + 12 + G, the first cycle of code k + 1 | The expected window of word k starts at the first cycle of code k + 1 |
+| With the non-strict fault applied, the case with equal counts at codes 6 and 7 still gave pass 0 | Code 7 (904) was over limit_low (900), so the limit failed the part first | That case sets limit_low to 904 |
+| A pass flag that ignored short_latched went unnoticed by the short-gate run around the model | Short-gate counts (28 to 33) are far below 640, so the window alone held pass low | An own-clock short-gate case gives counts that would pass a long gate |
+| In a trial of the reset test, gate_retimed stayed x with clk_div held still | rst_n was set low in its declaration, which makes no event at time 0, so the asynchronous resets never saw it fall | The reset test drives rst_n from an initial block |
+| Icarus rejected a ternary between a string and $sformatf, and padded string literals chosen by a ternary | Icarus types a ternary of strings as a bit vector | The benches build such texts with if statements |
+
+## Flow of the self-test logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Detailed placement stopped with DPL-0039 after the tie-cell padding | The padding named the tie cell with `get_lib_cells`, which returns one Liberty cell a corner with two corners loaded, and `set_placement_padding -masters` matched none of them to a master | The master is given by name, and the padding is applied before each legalisation |
+| The rst_n bound into clk_div missed by 0.47 ns (slow) and 0.22 ns (fast) | A `set_max_delay` from an input port counts the port's 5 ns input delay, so a 5 ns bound left nothing for the path | The bound is 10 ns, and its comment says that it holds the input delay |
+| The flow's usual slow Liberty was not the slowest | At 1.60 V these cells are slower cold, so ss_100C_1v60 showed 0.72 ns of setup slack where ss_n40C_1v60 showed 0.45 ns | The flow repairs at and reports ss_n40C_1v60, which also matches the ss_cold corner |
+
+## Real-number model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first bank characterisation read capacitances of 240 to 440 fF in no order of code | `wrdata` with `wr_singlescale` writes one time column and then every vector in the order given, and the fit read the columns as voltage and current pairs | The fit reads each column by its name from the header |
+| A waveform fit of a known 0.686 pF capacitor read 0.683 pF | The fit integrated from the first sample inside the window, so a time step of the two cycles was lost | The fit interpolates the signal at the exact window start |
+| ngspice wrote no noise files and printed "state.txt: no such variable" | A control variable next to a dot is read as part of the name | The file name takes `{$state}` |
+| Icarus would not compile the model (syntax error at the operating-point task) | `solve` is a keyword of SystemVerilog constraints | The task is `operating_point` |
+| Icarus stopped with "$fscanf argument 3 is not assignable" | Icarus cannot scan into an element of a dynamic array, nor into variables declared in an unnamed initial block | Each value is scanned into a plain real and copied, and the file variables sit at module level |
+| The sensitivity header kept `.param vdd=1.85` and lost the next line | `\s*$` in a multi-line pattern also swallowed the newline | The pattern ends in `[ \t]*$` |
+
+The model reads 0.25 to 0.70% above the transistor circuit at every corner (`model` runs of 2026-12-25, extracted core). Each block is characterised with a pure sine at 2.44 GHz, while the oscillator's harmonics flow through the nonlinear capacitances and pull its frequency down a little (the Groszkowski shift), and the loss terms shift it by 0.06 to 0.19%. No correction is fitted, because the parameters must come from the blocks alone.
 
 ## Measurement scripts
 
