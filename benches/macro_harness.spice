@@ -6,7 +6,8 @@
 * supply and reference current
 Vdd vdd 0 {vdd + supply_step}
 .param supply_step=0
-Iref vdd ibias_src 100u
+Iref vdd ibias_src {100u*ibias_on}
+.param ibias_on=1
 Rref ibias_src ibias 1k
 
 * loop filter output

@@ -173,20 +173,44 @@ module rubvco_model #(
     g_load = blend(load_g[i], load_g[i+1], fraction);
   endtask
 
-  // bank capacitance and conductance at a code, tuning voltage and secondary amplitude
-  task automatic bank_at(input int code, input real tune, input real amp, output real c2, output real g2);
-    int t, a, base_low, base_high;
-    real tune_fraction, amp_fraction;
-    t = tune_index(tune);
+  // bank value at one tuning grid point, linear in secondary amplitude
+  function automatic real bank_grid(input bit conductance, input int code, input int tune_point, input real amp);
+    int t, a, base;
+    real fraction;
+    t = tune_point < 0 ? 0 : (tune_point > Tunes - 1 ? Tunes - 1 : tune_point);
     a = bank_amp_index(amp);
-    tune_fraction = clamp_fraction(tune, bank_vtune[t], bank_vtune[t+1]);
-    amp_fraction = clamp_fraction(amp, bank_amp[a], bank_amp[a+1]);
-    base_low = (code * Tunes + t) * BankAmps + a;
-    base_high = base_low + BankAmps;
-    c2 = blend(blend(bank_c[base_low], bank_c[base_low+1], amp_fraction),
-               blend(bank_c[base_high], bank_c[base_high+1], amp_fraction), tune_fraction);
-    g2 = blend(blend(bank_g[base_low], bank_g[base_low+1], amp_fraction),
-               blend(bank_g[base_high], bank_g[base_high+1], amp_fraction), tune_fraction);
+    fraction = clamp_fraction(amp, bank_amp[a], bank_amp[a+1]);
+    base = (code * Tunes + t) * BankAmps + a;
+    return conductance ? blend(bank_g[base], bank_g[base+1], fraction) : blend(bank_c[base], bank_c[base+1], fraction);
+  endfunction
+
+  // slope of the bank curve at a tuning grid point, one-sided at the ends
+  function automatic real bank_slope(input bit conductance, input int code, input int tune_point, input real amp);
+    int low, high;
+    low = tune_point > 0 ? tune_point - 1 : 0;
+    high = tune_point < Tunes - 1 ? tune_point + 1 : Tunes - 1;
+    return (bank_grid(conductance, code, high, amp) - bank_grid(conductance, code, low, amp))
+         / (bank_vtune[high] - bank_vtune[low]);
+  endfunction
+
+  // bank value at a code, tuning voltage and secondary amplitude
+  // A cubic Hermite curve through the tuning points keeps Kvco continuous,
+  // where straight segments would make it a staircase.
+  function automatic real bank_curve(input bit conductance, input int code, input real tune, input real amp);
+    int t;
+    real u, step;
+    t = tune_index(tune);
+    u = clamp_fraction(tune, bank_vtune[t], bank_vtune[t+1]);
+    step = bank_vtune[t+1] - bank_vtune[t];
+    return (2.0 * u ** 3 - 3.0 * u ** 2 + 1.0) * bank_grid(conductance, code, t, amp)
+         + (u ** 3 - 2.0 * u ** 2 + u) * step * bank_slope(conductance, code, t, amp)
+         + (-2.0 * u ** 3 + 3.0 * u ** 2) * bank_grid(conductance, code, t + 1, amp)
+         + (u ** 3 - u ** 2) * step * bank_slope(conductance, code, t + 1, amp);
+  endfunction
+
+  task automatic bank_at(input int code, input real tune, input real amp, output real c2, output real g2);
+    c2 = bank_curve(1'b0, code, tune, amp);
+    g2 = bank_curve(1'b1, code, tune, amp);
   endtask
 
   // core noise current density at a frequency

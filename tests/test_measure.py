@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "post"))
 
 import measure  # noqa: E402
+import runner  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 ROOM_KELVIN = 300.15
@@ -663,16 +664,4 @@ def test_short_row_fails():
 
 
 if __name__ == "__main__":
-    tests = [(name, item) for name, item in list(globals().items()) if name.startswith("test_") and callable(item)]
-    passed = failed = 0
-    for name, test in tests:
-        try:
-            test()
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {name}: {type(error).__name__}: {error}", flush=True)
-        else:
-            passed += 1
-            print(f"pass {name}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    runner.run_tests(globals())

@@ -14,6 +14,7 @@ import measure  # noqa: E402
 import model  # noqa: E402
 import model_blocks  # noqa: E402
 import model_fit  # noqa: E402
+import runner  # noqa: E402
 
 FREQ = model_blocks.DRIVE_HZ
 OMEGA = 2 * math.pi * FREQ
@@ -280,6 +281,24 @@ def test_model_codes_and_tuning_in_order():
         close(freq[(6, 1.0)], math.sqrt(w_sq) / (2 * math.pi), 1e-6, "code 6 at 1.0 V")
 
 
+def lower_mode_hz(c2, l_henry=2e-9, c1=1e-12, coupling=0.8):
+    w1_sq, w2_sq = 1 / (l_henry * c1), 1 / (l_henry * c2)
+    total = w1_sq + w2_sq
+    scale = 1 - coupling ** 2
+    return math.sqrt((total - math.sqrt(total ** 2 - 4 * scale * w1_sq * w2_sq)) / (2 * scale)) / (2 * math.pi)
+
+
+def test_model_between_tuning_points():
+    # A bank that falls 0.3 pF a volt must be followed exactly between the
+    # tuning points, where the model interpolates with a cubic curve.
+    with tempfile.TemporaryDirectory() as folder:
+        points = [(4, tune, 1.8, 27.0) for tune in (0.3, 0.7, 1.33)]
+        results = run_ideal(folder, points, code_step=0.1e-12, tune_slope=0.3e-12)
+        for result in results:
+            c2 = 1e-12 + 4 * 0.1e-12 - 0.3e-12 * result["vtune"]
+            close(result["freq"], lower_mode_hz(c2), 1e-6, f"code 4 at {result['vtune']} V")
+
+
 def test_model_missing_parameter_file_fails():
     with tempfile.TemporaryDirectory() as folder:
         expect_error(model_blocks.run_model, folder, os.path.join(folder, "none.params"), [(0, 0.8, 1.8, 27.0)], ROOT)
@@ -355,16 +374,4 @@ def test_model_fit_missing_point_fails():
 
 
 if __name__ == "__main__":
-    tests = [(name, item) for name, item in list(globals().items()) if name.startswith("test_") and callable(item)]
-    passed = failed = 0
-    for name, test in tests:
-        try:
-            test()
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {name}: {type(error).__name__}: {error}", flush=True)
-        else:
-            passed += 1
-            print(f"pass {name}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    runner.run_tests(globals())

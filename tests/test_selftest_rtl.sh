@@ -21,32 +21,24 @@ echo "Linting with Verilator"
 verilator --lint-only -Wall --top-module rubvco_selftest_cosim \
   rtl/rubvco_selftest.sv rtl/rubvco_selftest_cosim.sv
 
-# Compile and run
-echo "Compiling with Icarus"
-iverilog -g2012 -Wall -o "$build/selftest_smoke.vvp" \
-  tests/selftest_smoke_tb.sv rtl/rubvco_selftest.sv
-echo "Running smoke testbench"
-status=0
-vvp -n "$build/selftest_smoke.vvp" | tee "$build/selftest_smoke.log" || status=$?
+# Compile and run a testbench, then check its summary line
+# A run that stops early has no summary line, so the exit status and the
+# summary are both checked.
+run_bench() {
+  local name=$1 testbench=$2 pattern=$3 wanted=$4
+  echo "Compiling $name with Icarus"
+  iverilog -g2012 -Wall -o "$build/$name.vvp" "$testbench" rtl/rubvco_selftest.sv
+  echo "Running $name"
+  local status=0
+  vvp -n "$build/$name.vvp" | tee "$build/$name.log" || status=$?
+  local summary
+  summary=$(grep -E "$pattern" "$build/$name.log" || true)
+  if [ "$status" -ne 0 ] || [ -z "$summary" ] || ! [[ $summary =~ $wanted ]]; then
+    echo "FAIL: $name (exit $status, summary '${summary:-none}')"
+    exit 1
+  fi
+  echo "PASS: $summary"
+}
 
-# A run that stops early has no summary line, so both are checked.
-summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$build/selftest_smoke.log" || true)
-if [ "$status" -ne 0 ] || [ -z "$summary" ] || [ "${summary#*passed, }" != "0 failed" ]; then
-  echo "FAIL: self-test smoke test (exit $status, summary '${summary:-none}')"
-  exit 1
-fi
-echo "PASS: $summary"
-
-# Reset test
-echo "Compiling the reset test"
-iverilog -g2012 -Wall -o "$build/selftest_reset_test.vvp" \
-  tests/logic/selftest_reset_test.sv rtl/rubvco_selftest.sv
-echo "Running the reset test"
-status=0
-vvp -n "$build/selftest_reset_test.vvp" | tee "$build/selftest_reset_test.log" || status=$?
-summary=$(grep -E '^reset test: [0-9]+ unknown outputs$' "$build/selftest_reset_test.log" || true)
-if [ "$status" -ne 0 ] || [ -z "$summary" ] || [ "$summary" != "reset test: 0 unknown outputs" ]; then
-  echo "FAIL: reset test (exit $status, summary '${summary:-none}')"
-  exit 1
-fi
-echo "PASS: $summary"
+run_bench selftest_smoke tests/selftest_smoke_tb.sv '^[0-9]+ passed, [0-9]+ failed$' ' 0 failed$'
+run_bench selftest_reset_test tests/logic/selftest_reset_test.sv '^reset test: [0-9]+ unknown outputs$' '^reset test: 0 unknown outputs$'

@@ -1,0 +1,252 @@
+# Datasheet plots from a signoff run
+#
+# Usage: python3 doc/plot_datasheet.py build/signoff/rubvco
+# Writes doc/datasheet_*.png from the records that the run left in its folder,
+# and the results table of doc/datasheet.md from the run's values.
+
+import csv
+import os
+import re
+import sys
+import tempfile
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "post"))
+
+import measure  # noqa: E402
+import model_blocks  # noqa: E402
+
+CODES = range(8)
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TUNES = np.round(np.arange(0.2, 1.4001, 0.05), 4)
+SIZE = (5.0, 3.2)
+DPI = 100
+
+
+def finish(figure, axes, output, xlabel, ylabel, title, legend):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(**legend)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def bench_folder(run, bench, corner):
+    folder = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(folder):
+        raise measure.MeasureError(f"{folder} missing: the run has no {bench} records at {corner}")
+    return folder
+
+
+def model_curves(run, corner):
+    """Model frequency at every code over the tuning range, from the run's parameters."""
+    parameters = os.path.join(bench_folder(run, "model_fit", corner), "model.params")
+    vdd, temp = model_blocks.corner_conditions(parameters)
+    points = [(code, tune, vdd, temp) for code in CODES for tune in TUNES]
+    with tempfile.TemporaryDirectory() as folder:
+        results = model_blocks.run_model(folder, parameters, points, ROOT)
+    curves = {code: np.zeros(len(TUNES)) for code in CODES}
+    for result in results:
+        curves[result["code"]][list(TUNES).index(round(result["vtune"], 4))] = result["freq"] / 1e9
+    return curves
+
+
+def tank_frequency(folder, name):
+    table = measure.read_table(folder, name, ("time", "tank_p", "tank_n"), prefix=None)
+    start, stop = measure.last_half(table["time"])
+    return measure.frequency(table["time"], table["tank_p"] - table["tank_n"], start, stop, what=name) / 1e9
+
+
+def transistor_points(run, corner):
+    points = []
+    sweep = bench_folder(run, "sweep", corner)
+    for code in CODES:
+        for millivolts in (200, 1400):
+            points.append((code, millivolts / 1000, tank_frequency(sweep, f"sweep_{code}_{millivolts}_diff.txt")))
+    circuit = os.path.join(bench_folder(run, "model", corner), "circuit")
+    for code in (0, 3, 7):
+        points.append((code, 0.8, tank_frequency(circuit, f"model_circuit_{code}_800.txt")))
+    return points
+
+
+def plot_tuning(run, output):
+    curves = model_curves(run, "tt")
+    figure, axes = plt.subplots(figsize=SIZE)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
+    for code in CODES:
+        axes.plot(TUNES, curves[code], color=colours[code], label=f"code {code}")
+    for code, tune, freq in transistor_points(run, "tt"):
+        axes.plot(tune, freq, "o", color=colours[code], markersize=4, markeredgecolor="black", markeredgewidth=0.5)
+    axes.axhspan(2.40, 2.4835, color="grey", alpha=0.2, linewidth=0)
+    finish(figure, axes, output, "vtune (V)", "frequency (GHz)",
+           "tt: model lines, extracted-core transistor points", {"fontsize": 6, "ncol": 4, "loc": "upper right"})
+
+
+def plot_kvco(run, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
+    curves = model_curves(run, "tt")
+    for code in CODES:
+        slope = np.abs(np.gradient(curves[code], TUNES)) * 1e3
+        axes.plot(TUNES, slope, color=colours[code], label=f"code {code}")
+    finish(figure, axes, output, "vtune (V)", "|Kvco| (MHz/V)",
+           "tt: model", {"fontsize": 6, "ncol": 4})
+
+
+def phase_noise_figures(run, corner):
+    log = os.path.join(bench_folder(run, "phase_noise", corner), "post.log")
+    if not os.path.isfile(log):
+        raise measure.MeasureError(f"{log} missing")
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            found = re.match(r"^pn_(\d)_(\d+) = ([-+0-9.eE]+)$", line.strip())
+            if found:
+                values[(int(found.group(1)), int(found.group(2)))] = float(found.group(3))
+    if len(values) != 16:
+        raise measure.MeasureError(f"{log} holds {len(values)} phase-noise points, expected 16")
+    return values
+
+
+def plot_phase_noise(run, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    markers = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
+    for corner in CORNERS:
+        values = phase_noise_figures(run, corner)
+        for millivolts, fill in ((200, "full"), (1400, "none")):
+            axes.plot(list(CODES), [values[(code, millivolts)] for code in CODES], markers[corner],
+                      fillstyle=fill, label=f"{corner}, {millivolts / 1000:.1f} V")
+    axes.axhline(-110, color="red", linewidth=1)
+    finish(figure, axes, output, "band code", "L(1 MHz) (dBc/Hz)",
+           "Leeson-form estimate, extracted core", {"fontsize": 6, "ncol": 3})
+
+
+def plot_startup(run, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, style in (("tt", "-"), ("ss_cold", "--")):
+        folder = bench_folder(run, "startup", corner)
+        for code in (0, 7):
+            table = measure.read_table(folder, f"startup_{code}.txt", ("time", "tank_p", "tank_n", "en"))
+            time = table["time"]
+            tank = table["tank_p"] - table["tank_n"]
+            edge = measure.crossings(time, table["en"], 0.5 * np.max(table["en"]))[0]
+            if not len(edge):
+                raise measure.MeasureError(f"startup_{code}.txt at {corner}: en never rises")
+            swings, starts, _ = measure.cycle_swings(time, tank, edge[0], time[-1])
+            keep = starts - edge[0] <= 60e-9
+            axes.plot((starts[keep] - edge[0]) * 1e9, 0.5 * swings[keep], style, label=f"{corner}, code {code}")
+    finish(figure, axes, output, "time after en rises (ns)", "primary amplitude (V peak)",
+           "start-up envelope, extracted core", {"fontsize": 6})
+
+
+TABLE_START = "<!-- results table: written by doc/plot_datasheet.py from the run's spec/values.csv -->"
+TABLE_END = "<!-- end of results table -->"
+SOURCES = {
+    "model_fit": "model",
+    "model": "model against extracted core",
+    "logic": "RTL around the model (Icarus)",
+    "flow": "routed logic (sky130hd)",
+    "coil": "coil model",
+    "prescaler_op": "schematic (bias, buffer, prescaler)",
+    "bank_op": "extracted bank",
+}
+
+
+def spec_rows():
+    rows = []
+    for path in ("signoff/rubvco.limits.toml", "signoff/rubvco.toml"):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+def margin(row, value):
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}".strip()
+    return f"at most {row['max']:g} {unit}".strip()
+
+
+def results_table(run):
+    """One line a row: its worst value over every corner and sample of the run."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path} missing")
+    values = {}
+    with open(path) as handle:
+        for entry in csv.DictReader(handle):
+            try:
+                values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            except (KeyError, ValueError):
+                raise measure.MeasureError(f"{path}: unreadable line {entry}")
+    lines = ["| Row | Limit | Result | Margin | Where | Source |", "|---|---|---|---|---|---|"]
+    for row in spec_rows():
+        name = row["name"]
+        if name not in values:
+            raise measure.MeasureError(f"{path} has no value for row {name}")
+        where, value = min(values[name], key=lambda item: margin(row, item[1]))
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, "extracted core and bank, other blocks schematic")
+        label = f"{name} (stretch)" if row.get("stretch") else name
+        lines.append(f"| {label} | {limit_text(row)} | {value:.4g} | {margin(row, value):.3g} | {where} | {source} |")
+    return "\n".join(lines)
+
+
+def write_table(run):
+    path = os.path.join(ROOT, "doc", "datasheet.md")
+    with open(path) as handle:
+        text = handle.read()
+    if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1:
+        raise measure.MeasureError(f"{path} lacks the results table markers")
+    head, rest = text.split(TABLE_START)
+    _, tail = rest.split(TABLE_END)
+    with open(path, "w") as handle:
+        handle.write(head + TABLE_START + "\n" + results_table(run) + "\n" + TABLE_END + tail)
+    measure.progress(f"plot_datasheet: wrote the results table of {path}")
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: plot_datasheet.py RUN_FOLDER", file=sys.stderr)
+        sys.exit(2)
+    run = sys.argv[1]
+    plots = (
+        ("datasheet_tuning.png", plot_tuning),
+        ("datasheet_kvco.png", plot_kvco),
+        ("datasheet_phase_noise.png", plot_phase_noise),
+        ("datasheet_startup.png", plot_startup),
+    )
+    try:
+        for name, plot in plots:
+            output = os.path.join(ROOT, "doc", name)
+            plot(run, output)
+            measure.progress(f"plot_datasheet: wrote {output}")
+        write_table(run)
+    except measure.MeasureError as error:
+        print(f"plot_datasheet: error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

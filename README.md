@@ -5,7 +5,9 @@ industrial sensor node. A cross-coupled NMOS pair drives the primary of a
 transformer, and the 3-bit MIM bank and the accumulation-mode varactors sit on
 the secondary. Source followers buffer the tank into a differential LO, a
 divide-by-16 prescaler gives clk_div, and a self-test counter in
-SystemVerilog measures every band code against a 40 MHz reference.
+SystemVerilog measures every band code against a 40 MHz reference. A
+real-number SystemVerilog model, characterised from the extracted blocks at
+each corner, gives frequency, amplitude and phase noise for system work.
 
 The secondary has no DC path to the primary, so its centre tap takes vtune
 straight to the varactor gates. No bias resistor or coupling capacitor sits in
@@ -39,14 +41,18 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), lists every row with its
+limit, result, margin, corner and source, and shows the tuning curves, Kvco,
+phase noise per code and the start-up envelope.
+
 The binding figures come from the drawn core: the project's extraction of
 rubvco_core and rubvco_bank (Magic's netlist and capacitances, with the
 fingers of each schematic transistor merged into one instance), put back
 with the coil model, while the bias, buffer and prescaler stay schematic
-(xschem cells netlisted with junction areas). Each figure is the worst over
-tt, ss_cold and ff_hot (or over the eight mismatch samples at tt, or tt alone
-where the specification says so), from `signoff run signoff/rubvco.toml` of
-2026-12-25 on commit 66c9b9b, verdict SIGNOFF OPEN.
+(xschem cells netlisted with junction areas). The model is characterised
+from the same netlists at each corner. Each figure is the worst over tt,
+ss_cold and ff_hot (or over the eight mismatch samples at tt, or tt alone
+where the specification says so), from `signoff run signoff/rubvco.toml` of 2026-12-25 on commit dfe6c5f, verdict SIGNOFF PASS.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
@@ -63,10 +69,14 @@ where the specification says so), from `signoff run signoff/rubvco.toml` of
 | Total power including ibias | at most 22 mW | 15.74 mW | tt |
 | Short-gate count against counted edges | 0 | 0 | tt |
 | Supply pushing | at most 30 MHz/V | 6.6 MHz/V | ff_hot |
+| Model frequency against the transistors, codes 0, 3, 7 at 0.2, 0.8, 1.4 V | at most 1.5% | 0.56% | tt, code 0, vtune 0.2 V |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus |
+| Setup and hold slack of the routed logic (clk_div at 200 MHz, 5% derate) | at least 0 ns | 0.472 ns, 0.075 ns | sky130hd slow and fast corners |
+| Detailed-routing violations of the logic | 0 | 0 | sky130hd |
 | Loop gain in the wanted mode | at least 2 | 2.53 | ss_cold |
 | Loop gain in the upper mode | at most 0.6 | 0.39 | ff_hot |
 | Primary amplitude, peak differential | 0.6 to 1.3 V | 0.705 to 1.183 V | ss_cold, ff_hot |
-| Largest voltage across a gate oxide | at most 2.0 V | 1.909 V | ff_hot |
+| Largest voltage across a gate oxide | at most 2.0 V | 1.908 V | ff_hot |
 | Lowest terminal of an off bank switch in the sweep | at least 0 V | 0.299 V | ss_cold |
 | Least DC bias of an off bank switch (`bank_op`) | at least 0.6 V | 0.802 V | ss_cold |
 | Largest division error over the sweep | at most 0.01 | 0.0024 | ss_cold |
@@ -74,6 +84,7 @@ where the specification says so), from `signoff run signoff/rubvco.toml` of
 | Least Vds - Vdsat in the prescaler | at least 50 mV | 72 mV | ss_cold |
 | Parked converter input beyond its trip point | at least 30 mV | 91 mV | tt, 8 samples |
 | Coil Q at 2.44 GHz, primary and secondary | 9.8 to 10.2 | 10.01 and 9.97 | coil model |
+| Model band union (`model_fit`) | at most 2.30, at least 2.60 GHz | 2.286 and 2.632 GHz | ff_hot, ss_cold |
 
 The band union clears its limits by 17 MHz at the low end (ff_hot) and 18
 MHz at the high end (ss_cold). The design aimed at 25 MHz at both ends and
@@ -119,9 +130,11 @@ than the project's extraction with one instance a schematic transistor
 
 rubvco needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), ngspice
 45 with XSPICE and vlnggen, xschem, Magic, KLayout, Verilator, Icarus
-Verilog, Python 3 with numpy, GNU make, and `signoff`, the sign-off command
-that judges every figure against the specification. Only SIGNOFF PASS is
-signed off.
+Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow)
+with Yosys, OpenROAD and OpenSTA, Python 3 with numpy (and matplotlib for
+the datasheet's plots), GNU make, and `signoff`, the sign-off command that
+judges every figure against the specification. Only SIGNOFF PASS is signed
+off.
 
 To build the netlists, the co-simulation library, the layouts and their
 extractions, run:
@@ -137,15 +150,17 @@ logic in Verilator co-simulation, at code 3 and vtune 0.8 V), run:
 make top
 ```
 
-To pass the tests of the measurement scripts, the finger merge and the
-self-test logic, run:
+To pass the tests of the measurement scripts, the model and its
+characterisation, the finger merge and the self-test logic, run:
 
 ```
 make test
 ```
 
 `make sim BENCH=sweep CORNER=ss_cold` runs any other bench at any corner,
-and `make crossings` runs the crossing corners. `.ci/run` installs what is
+`make flow` runs the self-test logic through the OpenROAD flow,
+`make model-params` characterises the blocks at tt for the logic bench's
+parameter file, and `make crossings` runs the crossing corners. `.ci/run` installs what is
 missing, builds everything from source, runs the tests, then `signoff run`
 on every configuration in signoff/, and prints signoff/pending.
 
@@ -154,9 +169,8 @@ on every configuration in signoff/, and prints signoff/pending.
 `signoff run signoff/rubvco.toml` holds every bench figure against the
 limits at tt, ss_cold and ff_hot, with eight fixed-seed mismatch samples
 where matching matters. signoff/rubvco_core.toml and signoff/rubvco_bank.toml
-check each drawn block alone. Until every part is built the verdict of
-signoff/rubvco.toml is SIGNOFF OPEN, and each item still open stands in
-signoff/pending with its reason.
+check each drawn block alone. An item still open stands in signoff/pending
+with its reason.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -170,24 +184,28 @@ signoff/pending with its reason.
 | coil | coil model | L, Q and k at 2.44 GHz |
 | prescaler_op | bias, buffer, prescaler with a static input | Vds - Vdsat of every stacked device, parked converter margin and level |
 | bank_op | bank on the coil's secondary, operating point at every code | least DC bias of an off switch terminal |
+| model | blocks characterised through the signoff netlist, the model in Icarus, the macro at codes 0, 3, 7 and vtune 0.2, 0.8, 1.4 V | largest model frequency error, with every point |
+| model_fit | blocks characterised, the model alone at every code | model band union, codes out of order, Kvco at mid band, amplitude at codes 0 and 7 |
+| logic | self-test RTL around the model and the reset test, in Icarus | failures, unknown outputs after reset |
+| flow | self-test RTL through the OpenROAD flow on sky130hd | setup and hold slack, routing violations |
+| supply | macro at code 3 with en high, en low and ibias removed (no row) | supply currents for the datasheet |
 | core_gm | core fed through the coil, AC at 2.44 GHz (rubvco_core.toml) | negative conductance of the pair at the code-3 current |
 | bank_ac | bank, AC at 2.44 GHz (rubvco_bank.toml) | capacitance and Q at code 7 |
 
-Each configuration also plants a slip with a `[[fault]]` entry: the coil
+Each configuration also plants slips with `[[fault]]` entries: the coil
 model with the full resistance in one half of the primary (caught by the
-primary Q row) and a tail unit of the core wired to the wrong bus (caught
-by LVS).
+primary Q row), the coil model with one coupling line left out (caught by
+the model's band union row `model_union_low`), the falling-count rule of
+the self-test made non-strict (caught by the logic bench), and a tail unit
+of the core wired to the wrong bus (caught by LVS).
 
-## Not built yet
+## Open items
 
-- rubvco_model, the real-number model, and its agreement with the
-  transistors.
-- The pass rules of the self-test (long gate only, counts falling with
-  code, the code 0 and code 7 limits and the 640 to 1440 window), the
-  self-checking logic bench around the model, the Icarus reset test and the
-  OpenROAD flow of the logic.
-- The planted faults of the model and the logic.
-- The datasheet.
+signoff/pending holds one project row: power at the crossing of fast
+transistors with high passives at 85 C and 1.98 V (22.47 mW), where the
+specification states power at tt only. The design target of 25 MHz of
+margin at both ends of the band union is not reached (17 and 18 MHz), and
+doc/design_notes.md records the three attempts.
 
 ## Layout of the repository
 
@@ -196,9 +214,10 @@ by LVS).
 | xschem/ | leaf cells: core, bias, bank, buffer, CML divider, CML-to-CMOS converter, TSPC divider |
 | spice/ | hand-written levels above them (tank, prescaler, macro) and the coil model |
 | layout/ | Magic Tcl scripts of the drawn core and bank, the finger merge and the layout plot |
-| rtl/ | self-test logic and its co-simulation wrapper |
+| rtl/ | self-test logic, its co-simulation wrapper and the real-number model |
+| flow/ | OpenROAD flow script, configuration and constraints of the self-test logic |
 | benches/ | ngspice decks and their shared harnesses |
-| post/ | measurement scripts that turn bench records into figures |
-| tests/ | tests of the measurement scripts, the finger merge and the logic; planted faults in tests/faults/ |
+| post/ | measurement scripts that turn bench records into figures, and the model's characterisation |
+| tests/ | tests of the measurement scripts, the model, the finger merge and the logic, the logic bench and reset test in tests/logic/, the model parameters of tt in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the limits, the pending list and the crossing configuration |
-| doc/ | design review, design notes, crossing runs, self-test logic and measurement guides, layout pictures |
+| doc/ | datasheet and its plot script, design review, design notes, crossing runs, flow, self-test logic and measurement guides, layout pictures |

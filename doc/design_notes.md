@@ -78,9 +78,10 @@ The margins of the signed-off circuit are in the README. A wider ratio needs les
 | ngspice wrote no noise files and printed "state.txt: no such variable" | A control variable next to a dot is read as part of the name | The file name takes `{$state}` |
 | Icarus would not compile the model (syntax error at the operating-point task) | `solve` is a keyword of SystemVerilog constraints | The task is `operating_point` |
 | Icarus stopped with "$fscanf argument 3 is not assignable" | Icarus cannot scan into an element of a dynamic array, nor into variables declared in an unnamed initial block | Each value is scanned into a plain real and copied, and the file variables sit at module level |
+| The model's Kvco against vtune was a staircase of seven steps (datasheet plot from the signoff run on commit dfe6c5f) | The bank capacitance was interpolated linearly between tuning points 0.2 V apart, so its slope was constant within each step | The bank curve in vtune is a cubic Hermite curve through the characterised points, with slopes from the neighbouring points, which keeps Kvco continuous and leaves the points themselves unchanged |
 | The sensitivity header kept `.param vdd=1.85` and lost the next line | `\s*$` in a multi-line pattern also swallowed the newline | The pattern ends in `[ \t]*$` |
 
-The model reads 0.25 to 0.70% above the transistor circuit at every corner (`model` runs of 2026-12-25, extracted core). Each block is characterised with a pure sine at 2.44 GHz, while the oscillator's harmonics flow through the nonlinear capacitances and pull its frequency down a little (the Groszkowski shift), and the loss terms shift it by 0.06 to 0.19%. No correction is fitted, because the parameters must come from the blocks alone.
+The model reads up to 0.56% above the transistor circuit at every corner (`model` bench of the signoff run of 2026-12-25 on commit dfe6c5f, extracted core; up to 0.67% before the fit's window was mended). Each block is characterised with a pure sine at 2.44 GHz, while the oscillator's harmonics flow through the nonlinear capacitances and pull its frequency down a little (the Groszkowski shift), and the loss terms shift it by 0.06 to 0.19%. No correction is fitted, because the parameters must come from the blocks alone.
 
 ## Measurement scripts
 

@@ -1,0 +1,196 @@
+# rubvco datasheet
+
+rubvco is a 2.44 GHz LC VCO hard macro on SKY130 for the radio of an industrial sensor node. It covers the 2.40 to 2.4835 GHz ISM band at every corner of process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C), with a buffered differential LO output, a divide-by-16 prescaled clock and a self-test counter that lets a low-speed tester read the frequency of every band.
+
+The resonator is a transformer-coupled tank. A cross-coupled NMOS pair drives the primary coil, and the 3-bit MIM bank and the accumulation-mode varactors sit on the secondary. The secondary has no DC path to the primary, so its centre tap takes vtune straight to the varactor gates, and the switch and varactor parasitics load the primary less. The coils are a lumped model of a stacked pair (1.853 nH each, k = 0.85, Q = 10 at 2.44 GHz) outside the drawn core.
+
+```
+            vdd                           vtune
+             |                              |
+       +-----+-----+   coil model     +-----+-----+
+       |  primary  |<===== k =====>   | secondary |
+       +--+-----+--+                  +--+-----+--+
+  tank_p  |     |  tank_n         sec_p  |     |  sec_n
+       +--+-----+--+                  +--+-----+--+
+  en ->|   core    |<- b1 b2          |   bank    |<- b0 b1 b2
+       | pair, tail|                  | MIM, nfet |
+       +-----+-----+                  | varactors |
+             | tail gate              +-----------+
+       +-----+-----+
+ibias->|   bias    |  also feeds the buffer and prescaler sinks
+       +-----------+
+
+  tank_p/n -> buffer -> lo_p/lo_n -> LO load
+                     \-> AC coupling -> CML /2 -> CML /2 -> CML-to-CMOS
+                         -> TSPC /2 -> TSPC /2 -> clk_div (f/16)
+  clk_div, ref_clk, test pins -> selftest -> band[2:0], scan_out, pass, done
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply |
+| ibias | analog in | 100 uA reference current, sunk into the macro from vdd |
+| vtune | analog in | 0.2 to 1.4 V from the loop filter, to the secondary centre tap; frequency falls as vtune rises |
+| en | in | core enable, active high |
+| band_in[2:0] | in | band code in normal mode; a set bit adds capacitance, so code 0 is the highest band |
+| lo_p, lo_n | out | buffered differential LO, at least 0.6 V peak to peak into a mixer switching quad |
+| clk_div | out | VCO frequency over 16, CMOS |
+| ref_clk | in | 40 MHz tester reference |
+| rst_n | in | logic reset, active low |
+| test_mode | in | starts the self-test when it rises; band[2:0] then follows the test sequence |
+| short_gate | in | 8 instead of 256 ref_clk cycles a gate, for a fast check |
+| limit_high[11:0], limit_low[11:0] | in | pass limits for the counts of code 0 and code 7 |
+| scan_out, scan_valid | out | 12-bit counts, MSB first, one bit a ref_clk cycle |
+| pass, done | out | self-test result, valid when done is high |
+| gate_retimed | out | the counting gate retimed into clk_div, for observation |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Tuning voltage | 0.2 to 1.4 V |
+| Reference current | 100 uA |
+| LO load | mixer switching quad of four nfet_01v8 (W = 10 um, L = 0.15 um) and 50 fF a side |
+| clk_div load | one sky130_fd_sc_hd__clkbuf_2 and 10 fF |
+| ref_clk | 40 MHz |
+
+## Results
+
+Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core and bank, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis. The table comes from `signoff run signoff/rubvco.toml` of 2026-12-25 on commit dfe6c5f (verdict SIGNOFF PASS).
+
+<!-- results table: written by doc/plot_datasheet.py from the run's spec/values.csv -->
+| Row | Limit | Result | Margin | Where | Source |
+|---|---|---|---|---|---|
+| coverage_low | at most 2.3 GHz | 2.283 | 0.0168 | ff_hot | extracted core and bank, other blocks schematic |
+| coverage_high | at least 2.6 GHz | 2.618 | 0.0179 | ss_cold | extracted core and bank, other blocks schematic |
+| buffer_swing | at least 0.6 V | 1.073 | 0.473 | ss_cold | extracted core and bank, other blocks schematic |
+| tank_mode | at most 0 runs | 0 | 0 | tt | extracted core and bank, other blocks schematic |
+| coverage_low_mismatch | at most 2.3 GHz | 2.158 | 0.142 | tt sample 3 | extracted core and bank, other blocks schematic |
+| coverage_high_mismatch | at least 2.6 GHz | 2.72 | 0.12 | tt sample 1 | extracted core and bank, other blocks schematic |
+| buffer_swing_mismatch | at least 0.6 V | 1.153 | 0.553 | tt sample 4 | extracted core and bank, other blocks schematic |
+| phase_noise | at most -110 dBc/Hz | -123.6 | 13.6 | ff_hot | extracted core and bank, other blocks schematic |
+| phase_noise_stretch (stretch) | at most -116 dBc/Hz | -123.6 | 7.62 | ff_hot | extracted core and bank, other blocks schematic |
+| startup | at most 200 ns | 12.09 | 188 | ss_cold | extracted core and bank, other blocks schematic |
+| function_typical | 2.3 to 2.6 GHz | 2.445 | 0.145 | tt | extracted core and bank, other blocks schematic |
+| function_corners | 15.99 to 16.01 ratio | 16 | 0.00984 | ff_hot | extracted core and bank, other blocks schematic |
+| power | at most 22 mW | 15.74 | 6.26 | tt | extracted core and bank, other blocks schematic |
+| selftest_count | at most 0 counts | 0 | 0 | tt | extracted core and bank, other blocks schematic |
+| pushing_stretch (stretch) | at most 30 MHz/V | 6.59 | 23.4 | ff_hot | extracted core and bank, other blocks schematic |
+| model_agreement | at most 1.5 % | 0.5606 | 0.939 | tt | model against extracted core |
+| logic_bench | at most 0 checks | 0 | 0 | tt | RTL around the model (Icarus) |
+| logic_reset | at most 0 outputs | 0 | 0 | tt | RTL around the model (Icarus) |
+| flow_setup | at least 0 ns | 0.4717 | 0.472 | tt | routed logic (sky130hd) |
+| flow_hold | at least 0 ns | 0.0746 | 0.0746 | tt | routed logic (sky130hd) |
+| flow_route | at most 0 violations | 0 | 0 | tt | routed logic (sky130hd) |
+| coil_q_primary | 9.8 to 10.2 | 10.01 | 0.186 | tt | coil model |
+| coil_q_secondary | 9.8 to 10.2 | 9.969 | 0.169 | tt | coil model |
+| loop_gain_wanted | at least 2 | 2.533 | 0.533 | ss_cold | extracted core and bank, other blocks schematic |
+| loop_gain_upper | at most 0.6 | 0.3882 | 0.212 | ff_hot | extracted core and bank, other blocks schematic |
+| division_everywhere | at most 0.01 | 0.002449 | 0.00755 | ss_cold | extracted core and bank, other blocks schematic |
+| amplitude_max | at most 1.3 V | 1.183 | 0.117 | ff_hot | extracted core and bank, other blocks schematic |
+| amplitude_min | at least 0.6 V | 0.7049 | 0.105 | ss_cold | extracted core and bank, other blocks schematic |
+| oxide_max | at most 2 V | 1.908 | 0.0915 | ff_hot | extracted core and bank, other blocks schematic |
+| clk_div_static_en_low | at most 0 edges | 0 | 0 | tt | extracted core and bank, other blocks schematic |
+| off_switch_min | at least 0 V | 0.2986 | 0.299 | ss_cold | extracted core and bank, other blocks schematic |
+| bank_off_bias | at least 0.6 V | 0.8016 | 0.202 | ss_cold | extracted bank |
+| prescaler_headroom | at least 50 mV | 71.94 | 21.9 | ss_cold | schematic (bias, buffer, prescaler) |
+| converter_parked_margin | at least 30 mV | 90.91 | 60.9 | tt sample 5 | schematic (bias, buffer, prescaler) |
+| converter_parked_output | at most 0.18 V | 1.116e-06 | 0.18 | tt sample 4 | schematic (bias, buffer, prescaler) |
+| model_union_low | at most 2.3 GHz | 2.286 | 0.0142 | ff_hot | model |
+| model_union_high | at least 2.6 GHz | 2.632 | 0.0321 | ss_cold | model |
+| model_band_order | at most 0 codes | 0 | 0 | tt | model |
+| model_kvco | 60 to 240 MHz/V | 89.42 | 29.4 | ff_hot | model |
+| model_amplitude_code0 | 0.6 to 1.3 V | 1.08 | 0.22 | ff_hot | model |
+| model_amplitude_code7 | 0.6 to 1.3 V | 0.7375 | 0.137 | ss_cold | model |
+<!-- end of results table -->
+
+The lower end of the band union has 17 MHz of margin at ff_hot and the upper end 18 MHz at ss_cold. Power is stated at tt only. At the crossing of fast transistors with high passives at 85 C and 1.98 V it reaches 22.47 mW (doc/crossings.md).
+
+![Frequency against vtune](datasheet_tuning.png)
+
+Frequency against vtune at tt for every band code. The lines are the real-number model, and the points are transistor transients of the macro (the `sweep` bench at the tuning ends, the `model` bench at 0.8 V). The grey band is the ISM band.
+
+![Kvco against vtune](datasheet_kvco.png)
+
+Kvco magnitude against vtune at tt, from the model.
+
+![Phase noise per code](datasheet_phase_noise.png)
+
+Phase noise at 1 MHz offset at every code and both tuning ends, Leeson-form estimate (`phase_noise` bench). The red line is the -110 dBc/Hz limit.
+
+![Start-up envelope](datasheet_startup.png)
+
+Primary amplitude after en rises, codes 0 and 7 at tt and ss_cold (`startup` bench, with the bias settled and a 1 mV initial imbalance).
+
+The plots come from the records of the same run, and are drawn with the table by `python3 doc/plot_datasheet.py build/signoff/rubvco`. The model lines use the model as committed, whose bank curve between tuning points is a cubic Hermite curve.
+
+## Supply current
+
+The macro draws its current from vdd through the core, the buffer and prescaler sinks and the bias, all set by ibias. The table gives the macro's own supply current at code 3 and vtune 0.8 V, averaged over 40 to 60 ns of a transient (`supply` bench, extracted core and bank, other blocks schematic, `signoff sim signoff/rubvco.toml supply` of 2026-12-25 at each corner). The LO load's own current and the self-test logic (RTL) are not included.
+
+| State | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) |
+|---|---|---|---|
+| en high | 8.56 mA | 8.34 mA | 8.74 mA |
+| en low | 8.46 mA | 8.25 mA | 8.62 mA |
+| ibias removed | 0.12 mA | 0.08 mA | 0.20 mA |
+
+With en low the core's tail current is steered to vdd instead of being switched off, so that the tail gate does not move and the core restarts within the start-up time. The supply current therefore falls by only about 0.1 mA. To power the macro down, remove ibias. The current left then flows in the prescaler's rebias dividers. Note that with ibias removed the buffer outputs rise towards vdd, and a mixer quad on lo_p and lo_n then draws current of its own (5.2 mA in the bench's LO load at tt).
+
+## Using the test mode
+
+Hold rst_n low and then release it, with ref_clk running. Set limit_high and limit_low, choose the gate length with short_gate, and raise test_mode away from a ref_clk rising edge. The self-test then steps codes 0 to 7 on the bank. For each code it waits 8 ref_clk cycles for the VCO to settle, clears the counter, opens the gate for 256 cycles (8 with short_gate), and counts the clk_div rising edges inside the gate after a two-flop retiming. One long-gate count is 2.5 MHz of VCO frequency (976 counts at 2.44 GHz), and one short-gate count is 80 MHz.
+
+Each count is shifted out on scan_out, MSB first, while the next band settles. Sample scan_out on ref_clk falling edges while scan_valid is high. scan_valid stays high for exactly 12 cycles a word, and the k-th word is the count of code k. A long-gate test takes 2157 ref_clk cycles (53.9 us) to done, and a short-gate test 173 cycles (4.3 us).
+
+pass rises with done when all four rules hold on a long-gate run:
+
+| Rule | Reason |
+|---|---|
+| count(k) < count(k - 1) for codes 1 to 7 | every band lies below the one before |
+| count 0 >= limit_high | the highest band reaches the top of the range |
+| count 7 <= limit_low | the lowest band reaches the bottom of the range |
+| every count in 640 to 1440 (1.6 to 3.6 GHz) | a dead band (count 0) or a band in the upper tank mode cannot pass |
+
+pass stays low on a short-gate run, because one count is then more than a band step, and it clears when test_mode falls or rst_n is asserted. short_gate is latched when the test starts. In normal mode (test_mode low) band[2:0] follows band_in[2:0], and scan_valid, done and pass are low. The sequence timing and every logic case are in doc/selftest_logic.md.
+
+At tt the model gives long-gate counts of 1070, 1040, 1008, 982, 955, 933, 910 and 891 for codes 0 to 7 at vtune 0.8 V (logic bench, 2026-12-25). Set limit_high and limit_low from the band union that your PLL needs at the test's vtune.
+
+## Using the model
+
+rtl/rubvco_model.sv is a real-number SystemVerilog model of the macro for link-budget and system simulation.
+
+```systemverilog
+rubvco_model #(.PARAMS("build/model/ss_cold.params")) vco (
+    .vdd(1.62), .temp(-40.0), .vtune(vtune), .en(en), .band(band),
+    .clk_div(clk_div), .f_vco(f_vco), .amplitude(amplitude), .pn_1mhz(pn_1mhz));
+```
+
+| Port | Unit | Description |
+|---|---|---|
+| vdd, temp, vtune | V, C, V | operating point, real |
+| en, band[2:0] | | core enable and band code |
+| f_vco | Hz | oscillation frequency, 0 while en is low |
+| amplitude | V | primary differential peak amplitude |
+| pn_1mhz | dBc/Hz | Leeson-form phase noise at 1 MHz offset |
+| clk_div | | logic clock at f_vco / 16 |
+
+The frequency is the lower root of the coupled-resonator equation, (1 - k²) w⁴ - (w1² + w2²) w² + w1² w2² = 0 with w1² = 1/(L1 C1) and w2² = 1/(L2 C2). L1, L2 and k are the coil model's, taken from its open-circuit impedances over 2.0 to 3.0 GHz. C1 is the large-signal capacitance of the enabled core and its loads at the primary amplitude. C2 is that of the bank at the band code, vtune and the secondary amplitude, which the mode shape sets (V2/V1 = (1 - w² L1 C1)/(w² k √(L1 L2) C2)). The amplitude is (2/π) Itail Rp, limited by the supply, with Rp from the loads, the bank loss seen through the mode shape and the coil resistance. Phase noise is 10 log10[(2 F k T / Ps)(1 + (f / (2 QL 1 MHz))²)], with F = 1 + Si Rp / (4 k T) from the core's noise current Si, Ps = V² / (2 Rp) and QL = w Rp (C1 + (V2/V1)² C2).
+
+The parameters of one corner come from ngspice runs of the blocks through the sign-off netlist at that corner: the extracted core and bank, the other blocks schematic. Each block is driven with a differential sine at 2.44 GHz, and the fundamental of its current gives its capacitance and conductance averaged over the swing, because the varactor and the pair are large-signal (three primary amplitudes, seven tuning voltages and three secondary amplitudes, interpolated linearly). The core's capacitance and tail current also carry a sensitivity to supply (from a run 50 mV higher) and to temperature (from a run 10 C hotter). The bank is characterised at the corner's own supply and temperature only, so use the parameter file of the nearest corner. No parameter comes from the oscillator transients that the model is compared with.
+
+To make a parameter file, run the `model_fit` bench at the corner you want and take model.params from its run folder:
+
+```
+signoff sim signoff/rubvco.toml model_fit --corner ss_cold --samples 0 --out build/model_ss_cold
+cp build/model_ss_cold/spec/model_fit/ss_cold/model.params build/model/ss_cold.params
+```
+
+`make model-params` does this at tt and refreshes tests/cases/rubvco_model_tt.params, which the logic bench uses. The file is plain text, one row a parameter, in the order that the model reads it. The model stops with an error if the file is missing or a row is out of order, short or garbled.
+
+The `model` bench compares the model with the macro's transistor transients at codes 0, 3 and 7 and vtune 0.2, 0.8 and 1.4 V at every corner. The largest error is 0.56% (tt, code 0, vtune 0.2 V) against the 1.5% limit, and 0.55% at ss_cold and ff_hot. The model reads a little high everywhere, because each block is characterised with a pure sine while the oscillator's harmonics pull its frequency down slightly. The model's amplitude is within 9.3% of the transistors' (ss_cold, where it reads low) and within 5.1% at tt.
+
+The model does not represent start-up, the upper tank mode, pushing through the bank, or jitter on clk_div. A band or vtune change takes effect within one half period of clk_div.
