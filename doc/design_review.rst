@@ -36,11 +36,15 @@ the row says otherwise.
        pair, which would put the model's signal power and varactor
        capacitance off.
      - medium
-     - The budgets use (2/pi) Itail Rp. The model, which carries the rest
-       of the fix, is not built yet.
+     - The budgets and the model use (2/pi) Itail Rp, and the model takes
+       the varactor's capacitance at the secondary amplitude that the mode
+       shape gives.
      - Largest and least amplitude of ``sweep`` (project rows
-       ``amplitude_max`` and ``amplitude_min``). The model unit test is open
-       and listed in signoff/pending.
+       ``amplitude_max`` and ``amplitude_min``), the model test with a
+       known answer (4 mA into 300 ohm gives 0.764 V,
+       tests/test_model.py), the ``model`` bench (row
+       ``model_agreement``, codes 0, 3 and 7 at three tuning voltages) and
+       the ``model_fit`` amplitude rows at codes 0 and 7.
    * - 3
      - A DC-coupled CML-to-CMOS converter puts its input pair in triode.
      - medium
