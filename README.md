@@ -52,7 +52,7 @@ with the coil model, while the bias, buffer and prescaler stay schematic
 (xschem cells netlisted with junction areas). The model is characterised
 from the same netlists at each corner. Each figure is the worst over tt,
 ss_cold and ff_hot (or over the eight mismatch samples at tt, or tt alone
-where the specification says so), from `signoff run signoff/rubvco.toml` of 2026-12-25 on commit dfe6c5f, verdict SIGNOFF PASS.
+where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit c71829c (2026-12-25), verdict SIGNOFF PASS.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|

@@ -60,7 +60,7 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 
 ## Results
 
-Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core and bank, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis. The table comes from `signoff run signoff/rubvco.toml` of 2026-12-25 on commit dfe6c5f (verdict SIGNOFF PASS).
+Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core and bank, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis. The table comes from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit c71829c (2026-12-25) (verdict SIGNOFF PASS).
 
 <!-- results table: written by doc/plot_datasheet.py from the run's spec/values.csv -->
 | Row | Limit | Result | Margin | Where | Source |
@@ -103,7 +103,7 @@ Every row of the specification and of the project is listed with its worst value
 | model_union_low | at most 2.3 GHz | 2.286 | 0.0142 | ff_hot | model |
 | model_union_high | at least 2.6 GHz | 2.632 | 0.0321 | ss_cold | model |
 | model_band_order | at most 0 codes | 0 | 0 | tt | model |
-| model_kvco | 60 to 240 MHz/V | 89.42 | 29.4 | ff_hot | model |
+| model_kvco | 60 to 240 MHz/V | 89.48 | 29.5 | ff_hot | model |
 | model_amplitude_code0 | 0.6 to 1.3 V | 1.08 | 0.22 | ff_hot | model |
 | model_amplitude_code7 | 0.6 to 1.3 V | 0.7375 | 0.137 | ss_cold | model |
 <!-- end of results table -->
@@ -126,11 +126,11 @@ Phase noise at 1 MHz offset at every code and both tuning ends, Leeson-form esti
 
 Primary amplitude after en rises, codes 0 and 7 at tt and ss_cold (`startup` bench, with the bias settled and a 1 mV initial imbalance).
 
-The plots come from the records of the same run, and are drawn with the table by `python3 doc/plot_datasheet.py build/signoff/rubvco`. The model lines use the model as committed, whose bank curve between tuning points is a cubic Hermite curve.
+The plots come from the records of the same run, and are drawn with the table by `python3 doc/plot_datasheet.py RUN_FOLDER`, here the clone's build/signoff/rubvco.
 
 ## Supply current
 
-The macro draws its current from vdd through the core, the buffer and prescaler sinks and the bias, all set by ibias. The table gives the macro's own supply current at code 3 and vtune 0.8 V, averaged over 40 to 60 ns of a transient (`supply` bench, extracted core and bank, other blocks schematic, `signoff sim signoff/rubvco.toml supply` of 2026-12-25 at each corner). The LO load's own current and the self-test logic (RTL) are not included.
+The macro draws its current from vdd through the core, the buffer and prescaler sinks and the bias, all set by ibias. The table gives the macro's own supply current at code 3 and vtune 0.8 V, averaged over 40 to 60 ns of a transient (`supply` bench, extracted core and bank, other blocks schematic, `signoff sim signoff/rubvco.toml supply` of 2026-12-25 at each corner, with the deck and harness as committed in c71829c; the bench has no row, so `signoff run` does not run it). The LO load's own current and the self-test logic (RTL) are not included.
 
 | State | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) |
 |---|---|---|---|

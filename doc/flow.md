@@ -96,4 +96,4 @@ The last run was made on 25 December 2026 by `signoff sim CONFIG flow --corner t
 | worst hold slack | 0.0746 ns | 0.1047 ns | 0.0746 ns |
 | detailed-routing violations | | | 0 |
 
-The worst setup path is the normal-mode band multiplexer (band_in to band). The worst hold check is the removal check of the counter's asynchronous reset by count_clear. The run took 115 s on two cores, of which the flow took 113 s. The flow bench of `signoff run signoff/rubvco.toml` of 2026-12-25 on commit dfe6c5f printed the same three figures.
+The worst setup path is the normal-mode band multiplexer (band_in to band). The worst hold check is the removal check of the counter's asynchronous reset by count_clear. The run took 115 s on two cores, of which the flow took 113 s. The flow bench of `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit c71829c (2026-12-25) printed the same three figures.
