@@ -138,7 +138,7 @@ The macro draws its current from vdd through the core, the buffer and prescaler 
 | en low | 8.46 mA | 8.25 mA | 8.62 mA |
 | ibias removed | 0.12 mA | 0.08 mA | 0.20 mA |
 
-With en low the core's tail current is steered to vdd instead of being switched off, so that the tail gate does not move and the core restarts within the start-up time. The supply current therefore falls by only about 0.1 mA. To power the macro down, remove ibias. The current left then flows in the prescaler's rebias dividers. Note that with ibias removed the buffer outputs rise towards vdd, and a mixer quad on lo_p and lo_n then draws current of its own (5.2 mA in the bench's LO load at tt).
+With en low the core's tail current is steered to vdd instead of being switched off, so that the tail gate does not move and the core restarts within the start-up time. The supply current therefore falls by only about 0.1 mA. To power the macro down, remove ibias. The macro then draws 0.08 to 0.20 mA with its mirrors off. Note that with ibias removed the buffer outputs rise towards vdd, and a mixer quad on lo_p and lo_n then draws current of its own (5.2 mA in the bench's LO load at tt).
 
 ## Using the test mode
 
@@ -180,7 +180,7 @@ rubvco_model #(.PARAMS("build/model/ss_cold.params")) vco (
 
 The frequency is the lower root of the coupled-resonator equation, (1 - k²) w⁴ - (w1² + w2²) w² + w1² w2² = 0 with w1² = 1/(L1 C1) and w2² = 1/(L2 C2). L1, L2 and k are the coil model's, taken from its open-circuit impedances over 2.0 to 3.0 GHz. C1 is the large-signal capacitance of the enabled core and its loads at the primary amplitude. C2 is that of the bank at the band code, vtune and the secondary amplitude, which the mode shape sets (V2/V1 = (1 - w² L1 C1)/(w² k √(L1 L2) C2)). The amplitude is (2/π) Itail Rp, limited by the supply, with Rp from the loads, the bank loss seen through the mode shape and the coil resistance. Phase noise is 10 log10[(2 F k T / Ps)(1 + (f / (2 QL 1 MHz))²)], with F = 1 + Si Rp / (4 k T) from the core's noise current Si, Ps = V² / (2 Rp) and QL = w Rp (C1 + (V2/V1)² C2).
 
-The parameters of one corner come from ngspice runs of the blocks through the sign-off netlist at that corner: the extracted core and bank, the other blocks schematic. Each block is driven with a differential sine at 2.44 GHz, and the fundamental of its current gives its capacitance and conductance averaged over the swing, because the varactor and the pair are large-signal (three primary amplitudes, seven tuning voltages and three secondary amplitudes, interpolated linearly). The core's capacitance and tail current also carry a sensitivity to supply (from a run 50 mV higher) and to temperature (from a run 10 C hotter). The bank is characterised at the corner's own supply and temperature only, so use the parameter file of the nearest corner. No parameter comes from the oscillator transients that the model is compared with.
+The parameters of one corner come from ngspice runs of the blocks through the sign-off netlist at that corner: the extracted core and bank, the other blocks schematic. Each block is driven with a differential sine at 2.44 GHz, and the fundamental of its current gives its capacitance and conductance averaged over the swing, because the varactor and the pair are large-signal (three primary amplitudes, seven tuning voltages and three secondary amplitudes, interpolated linearly in amplitude and along a cubic Hermite curve in vtune, so that Kvco stays continuous). The core's capacitance and tail current also carry a sensitivity to supply (from a run 50 mV higher) and to temperature (from a run 10 C hotter). The bank is characterised at the corner's own supply and temperature only, so use the parameter file of the nearest corner. No parameter comes from the oscillator transients that the model is compared with.
 
 To make a parameter file, run the `model_fit` bench at the corner you want and take model.params from its run folder:
 
