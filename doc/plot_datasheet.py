@@ -5,6 +5,7 @@
 # and the results table of doc/datasheet.md from the run's values.
 
 import csv
+import functools
 import os
 import re
 import sys
@@ -48,6 +49,7 @@ def bench_folder(run, bench, corner):
     return folder
 
 
+@functools.lru_cache(maxsize=None)
 def model_curves(run, corner):
     """Model frequency at every code over the tuning range, from the run's parameters."""
     parameters = os.path.join(bench_folder(run, "model_fit", corner), "model.params")

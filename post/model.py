@@ -16,10 +16,8 @@ def circuit_points(folder, root):
     """Run the macro at each comparison point and measure frequency and amplitude."""
     place = os.path.join(folder, "circuit")
     header, netlist = model_blocks.signoff_inputs()
-    model_blocks.prepare_folder(place, root, header, netlist, ("model_circuit.sp",))
-    for name in ("macro_harness.spice", "band_bits.spice"):
-        with open(os.path.join(root, "benches", name)) as source, open(os.path.join(place, name), "w") as copy:
-            copy.write(source.read())
+    model_blocks.prepare_folder(place, root, header, netlist,
+                                ("model_circuit.sp", "macro_harness.spice", "band_bits.spice"))
     model_blocks.run_deck(place, "model_circuit.sp")
     measured = {}
     for code in CODES:

@@ -222,7 +222,7 @@ def run_deck(folder, deck):
     measure.progress(f"model: {deck} done in {folder}")
 
 
-def prepare_folder(folder, root, header, netlist, decks):
+def prepare_folder(folder, root, header, netlist, bench_files):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "header.spice"), "w") as handle:
         handle.write(header)
@@ -231,8 +231,8 @@ def prepare_folder(folder, root, header, netlist, decks):
         handle.write(spice_levels(root))
     with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
         handle.write(kit_cells_line())
-    for deck in decks:
-        shutil.copyfile(os.path.join(root, "benches", deck), os.path.join(folder, deck))
+    for name in bench_files:
+        shutil.copyfile(os.path.join(root, "benches", name), os.path.join(folder, name))
 
 
 def signoff_inputs():
@@ -309,9 +309,14 @@ def characterise(folder, root="."):
     temp = header_value(header, r"^\.temp ([-+0-9.eE]+)[ \t]*$", "the temperature")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
+    # one folder a condition, with the coil and bank decks at the corner itself
+    places = {condition: os.path.join(folder, condition) for condition in CONDITIONS}
+    for condition, place in places.items():
+        decks = ("model_primary.sp",) + (("model_coil.sp", "model_bank.sp") if condition == "nominal" else ())
+        prepare_folder(place, root, condition_header(header, condition), netlist, decks)
+
     # coil and secondary at the corner
-    nominal = os.path.join(folder, "nominal")
-    prepare_folder(nominal, root, header, netlist, ("model_coil.sp", "model_primary.sp", "model_bank.sp"))
+    nominal = places["nominal"]
     run_deck(nominal, "model_coil.sp")
     coil_columns = ("frequency", "z11re", "z11im", "z21re", "z21im")
     primary_coil = measure.read_table(nominal, "model_coil_primary.txt", coil_columns)
@@ -322,9 +327,7 @@ def characterise(folder, root="."):
 
     # primary at the corner and one step of supply and temperature
     fits = {}
-    for condition in CONDITIONS:
-        place = os.path.join(folder, condition)
-        prepare_folder(place, root, condition_header(header, condition), netlist, ("model_primary.sp",))
+    for condition, place in places.items():
         run_deck(place, "model_primary.sp")
         fits[condition] = primary_fit(place)
     parameters.update(fits["nominal"])

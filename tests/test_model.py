@@ -15,6 +15,7 @@ import model  # noqa: E402
 import model_blocks  # noqa: E402
 import model_fit  # noqa: E402
 import runner  # noqa: E402
+from test_measure import uneven_time, write_table  # noqa: E402
 
 FREQ = model_blocks.DRIVE_HZ
 OMEGA = 2 * math.pi * FREQ
@@ -22,27 +23,11 @@ OMEGA = 2 * math.pi * FREQ
 
 # helpers
 
-def uneven_time(stop, step, seed):
-    generator = np.random.default_rng(seed)
-    steps = generator.uniform(0.5 * step, 1.5 * step, int(1.2 * stop / step) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
-
-
 def drive(time, amp, capacitance, conductance):
     # A sine voltage into a parallel C and G.
     voltage = amp * np.sin(OMEGA * time)
     current = capacitance * amp * OMEGA * np.cos(OMEGA * time) + conductance * voltage
     return voltage, current
-
-
-def write_table(folder, name, columns):
-    names = list(columns)
-    data = np.column_stack([columns[column] for column in names])
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def expect_error(action, *arguments):
@@ -56,6 +41,13 @@ def expect_error(action, *arguments):
 def close(value, wanted, tolerance, what):
     if abs(value - wanted) > tolerance * abs(wanted):
         raise AssertionError(f"{what}: {value:.6g}, wanted {wanted:.6g}")
+
+
+def lower_mode_hz(c2, l_henry=2e-9, c1=1e-12, coupling=0.8):
+    w1_sq, w2_sq = 1 / (l_henry * c1), 1 / (l_henry * c2)
+    total = w1_sq + w2_sq
+    scale = 1 - coupling ** 2
+    return math.sqrt((total - math.sqrt(total ** 2 - 4 * scale * w1_sq * w2_sq)) / (2 * scale)) / (2 * math.pi)
 
 
 def ideal_parameters(l_henry=2e-9, coupling=0.8, c1=1e-12, c2=1e-12, itail=4e-3, g_load=1 / 300.0,
@@ -274,18 +266,7 @@ def test_model_codes_and_tuning_in_order():
             raise AssertionError("frequency does not fall with code")
         if not freq[(2, 1.0)] > freq[(2, 0.4)]:
             raise AssertionError("frequency does not follow the tuning slope")
-        c2 = 1e-12 + 6 * 0.1e-12 - 0.1e-12 * 1.0
-        w1_sq, w2_sq = 1 / (2e-9 * 1e-12), 1 / (2e-9 * c2)
-        total = w1_sq + w2_sq
-        w_sq = (total - math.sqrt(total ** 2 - 4 * 0.36 * w1_sq * w2_sq)) / (2 * 0.36)
-        close(freq[(6, 1.0)], math.sqrt(w_sq) / (2 * math.pi), 1e-6, "code 6 at 1.0 V")
-
-
-def lower_mode_hz(c2, l_henry=2e-9, c1=1e-12, coupling=0.8):
-    w1_sq, w2_sq = 1 / (l_henry * c1), 1 / (l_henry * c2)
-    total = w1_sq + w2_sq
-    scale = 1 - coupling ** 2
-    return math.sqrt((total - math.sqrt(total ** 2 - 4 * scale * w1_sq * w2_sq)) / (2 * scale)) / (2 * math.pi)
+        close(freq[(6, 1.0)], lower_mode_hz(1e-12 + 6 * 0.1e-12 - 0.1e-12 * 1.0), 1e-6, "code 6 at 1.0 V")
 
 
 def test_model_between_tuning_points():
