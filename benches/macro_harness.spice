@@ -3,6 +3,8 @@
 * Sources and loads around the macro: the supply, the reference current,
 * the loop filter that drives vtune and the mixer-like LO load.
 
+.include lo_load.spice
+
 * supply and reference current
 Vdd vdd 0 {vdd + supply_step}
 .param supply_step=0
@@ -15,11 +17,14 @@ Vtune vtune_src 0 {vtune_mv/1000}
 Rtune vtune_src vtune 1k
 Ctune vtune 0 20p
 
-* mixer switching quad as the LO load
+* mixer supply and its replica gate bias
+* The replica runs near threshold, so the quad gates rest at their
+* switching point at every corner.
+Vmix_drain mix_drain 0 1.2
 Vmix_source mix_source 0 0.4
-XMq1 vdd lo_p mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMq2 vdd lo_n mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMq3 vdd lo_n mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMq4 vdd lo_p mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-Clo_p lo_p 0 50f
-Clo_n lo_n 0 50f
+Imix_gate mix_drain mix_gate 20u
+XMmix_replica mix_gate mix_gate mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cmix_gate mix_gate 0 1p
+
+* direct LO load
+Xlo_load lo_p lo_n mix_gate mix_drain mix_source rubvco_lo_load
