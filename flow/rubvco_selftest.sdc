@@ -20,6 +20,11 @@ create_clock -name ref_clk -period 25.0 [get_ports ref_clk]
 create_clock -name clk_div -period 5.0 [get_ports clk_div]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
+
+# Hold every net to a fanout of 16
+# The kit's Liberty sets no fanout limit, so without this repair_design would leave
+# high-fanout nets alone and the fanout count would check nothing.
+set_max_fanout 16 [current_design]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # Set drivers, loads and derates

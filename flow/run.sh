@@ -41,6 +41,7 @@ done
 
 # Time each corner alone
 : > "$build/slack.txt"
+: > "$build/electrical.txt"
 for corner in slow fast; do
     variable=${corner^^}_LIB_FILES
     lib=$(make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
@@ -57,6 +58,9 @@ for corner in slow fast; do
     line=$(grep "^corner $corner " "$build/timing_$corner.log") || fail "no slack line at the $corner corner"
     echo "flow: $line"
     echo "$line" >> "$build/slack.txt"
+    line=$(grep "^electrical $corner " "$build/timing_$corner.log") || fail "no electrical line at the $corner corner"
+    echo "flow: $line"
+    echo "$line" >> "$build/electrical.txt"
 done
 
 # Count the routing violations
@@ -67,13 +71,19 @@ last=$(grep 'Number of violations' "$work/logs/sky130hd/rubvco_selftest/base/5_2
 [ "${BASH_REMATCH[1]}" = "$violations" ] \
     || fail "$drc lists $violations violations but detailed routing ended with ${BASH_REMATCH[1]}"
 
+# Count the antenna violations of the final check after detailed routing
+route_log=$work/logs/sky130hd/rubvco_selftest/base/5_2_route.log
+last=$(grep -E 'Found [0-9]+ net violations' "$route_log" | tail -n 1 || true)
+[[ $last =~ Found\ ([0-9]+)\ net\ violations ]] || fail "no antenna check in the detailed routing log"
+antenna=${BASH_REMATCH[1]}
+
 # Keep the reports with the run
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     cp "$build"/timing_*.rpt "$drc" "$SIGNOFF_DIR/"
 fi
 
 # Print the worst of both corners
-python3 - "$build/slack.txt" "$violations" <<'END'
+python3 - "$build/slack.txt" "$violations" "$build/electrical.txt" "$antenna" <<'END'
 import math
 import sys
 
@@ -89,4 +99,15 @@ if sorted(setup) != ["fast", "slow"] or not all(math.isfinite(value) for value i
 print(f"setup_slack_ns = {min(setup.values()):.4f}")
 print(f"hold_slack_ns = {min(hold.values()):.4f}")
 print(f"route_violations = {int(sys.argv[2])}")
+
+electrical = {}
+for line in open(sys.argv[3]):
+    words = line.split()
+    electrical[words[1]] = dict(zip(words[2::2], (int(word) for word in words[3::2])))
+if sorted(electrical) != ["fast", "slow"] or any(sorted(counts) != ["capacitance", "fanout", "slew"] for counts in electrical.values()):
+    sys.exit(f"flow: electrical counts missing: {electrical}")
+for kind in ("slew", "capacitance", "fanout"):
+    print(f"{kind}_violations = {max(counts[kind] for counts in electrical.values())}")
+print(f"electrical_violations = {sum(sum(counts.values()) for counts in electrical.values())}")
+print(f"antenna_violations = {int(sys.argv[4])}")
 END

@@ -42,3 +42,9 @@ if {[file size $checks] > 0} {
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 puts "corner $corner setup_slack_ns [format %.4f $setup] hold_slack_ns [format %.4f $hold]"
+
+# Print the electrical violations
+set slew [sta::max_slew_violation_count]
+set capacitance [sta::max_capacitance_violation_count]
+set fanout [sta::max_fanout_violation_count]
+puts "electrical $corner slew $slew capacitance $capacitance fanout $fanout"
