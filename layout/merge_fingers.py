@@ -117,6 +117,8 @@ def merge(text, schematic=None):
             in_top = False
         kept.append(("line", line))
 
+    share_out_shorted(groups)
+
     # write each group as the schematic's instances
     wanted = schematic_fingers(schematic) if schematic is not None else {}
     output, written = [], 0
@@ -128,6 +130,37 @@ def merge(text, schematic=None):
             output.append(device_line(fingers, part))
             written += 1
     return "\n".join(output) + "\n", sum(len(fingers) for fingers in groups.values()), written
+
+
+def share_out_shorted(groups):
+    """Magic gives one finger of a device whose drain and source are one net (a
+    shorted dummy) the whole diffusion of that net, on top of the shares that
+    every other finger on the net already holds. Cut that figure down to the
+    diffusion left over, so that no junction is counted twice."""
+    neighbours, shorted = {}, {}
+    for fingers in groups.values():
+        for finger in fingers:
+            if finger["drain"] == finger["source"]:
+                shorted.setdefault(finger["drain"], []).append(finger)
+                continue
+            for net, area, perimeter in ((finger["drain"], "ad", "pd"), (finger["source"], "as", "ps")):
+                total = neighbours.setdefault(net, [0.0, 0.0])
+                total[0] += finger["parameters"].get(area, 0.0)
+                total[1] += finger["parameters"].get(perimeter, 0.0)
+
+    for net, fingers in shorted.items():
+        terminals = [(finger, area, perimeter) for finger in fingers for area, perimeter in (("ad", "pd"), ("as", "ps"))]
+        whole = max(terminals, key=lambda terminal: terminal[0]["parameters"].get(terminal[1], 0.0))
+        for key_index, key in enumerate(whole[1:]):
+            given = neighbours.get(net, [0.0, 0.0])[key_index]
+            own = sum(terminal[0]["parameters"].get(terminal[1 + key_index], 0.0)
+                      for terminal in terminals if terminal is not whole)
+            full = whole[0]["parameters"].get(key, 0.0)
+            left = full - given - own
+            if left < -0.01 * full - 1e-9:
+                raise MergeError(f"net {net}: the fingers' shares ({given + own:.6g}) exceed the whole diffusion "
+                                 f"({full:.6g}) that Magic gave the shorted device {whole[0]['name']}")
+            whole[0]["parameters"][key] = max(left, 0.0)
 
 
 def device_line(fingers, part):

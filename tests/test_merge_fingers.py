@@ -94,6 +94,43 @@ def test_fingers_without_a_schematic_match_stay_one_device():
     assert (before, after) == (5, 1)
 
 
+def test_shorted_dummy_keeps_only_the_diffusion_left_over():
+    # Magic gives the dummy the whole 5.0 um2 of net c on top of the pair's
+    # shares (1.5 and 0.5), so with its own 0.6 it keeps 5.0 - 2.0 = 3.0.
+    text = netlist(f"X0 d g c vss {NFET} w=4 l=0.15 ad=0.7 as=1.5 pd=4 ps=9",
+                   f"X1 c g d vss {NFET} w=4 l=0.15 ad=0.5 as=0.7 pd=3 ps=4",
+                   f"X2 c c c vss {NFET} w=4 l=0.15 ad=0.6 as=5.0 pd=4 ps=30")
+    merged, _, after = merge_fingers.merge(text)
+    assert after == 2
+    [dummy] = [words for words in devices_of(merged) if words[1] == words[3] == "c"]
+    values = parameters(dummy)
+    assert abs(values["ad"] + values["as"] - 3.0) < 1e-9, values
+    assert abs(values["pd"] + values["ps"] - 18.0) < 1e-9, values
+    [pair] = [words for words in devices_of(merged) if words[1] != words[3]]
+    pair_values = parameters(pair)
+    on_c = pair_values["as"] if pair[3] == "c" else pair_values["ad"]
+    assert abs(on_c - 2.0) < 1e-9
+
+
+def test_shorted_dummy_with_the_whole_on_either_terminal():
+    for dummy in (f"X2 c c c vss {NFET} w=4 l=0.15 ad=4.0 as=0.5 pd=20 ps=3",
+                  f"X2 c c c vss {NFET} w=4 l=0.15 ad=0.5 as=4.0 pd=3 ps=20"):
+        text = netlist(f"X0 d g c vss {NFET} w=4 l=0.15 ad=0.7 as=1.0 pd=4 ps=6", dummy)
+        values = parameters([words for words in devices_of(merge_fingers.merge(text)[0]) if words[1] == "c"][0])
+        assert abs(values["ad"] + values["as"] - 3.0) < 1e-9, values
+        assert abs(values["pd"] + values["ps"] - 14.0) < 1e-9, values
+
+
+def test_shorted_dummy_smaller_than_its_neighbours_fails():
+    text = netlist(f"X0 d g c vss {NFET} w=4 l=0.15 ad=0.7 as=3.0 pd=4 ps=9",
+                   f"X2 c c c vss {NFET} w=4 l=0.15 ad=0.6 as=2.0 pd=4 ps=30")
+    try:
+        merge_fingers.merge(text)
+    except merge_fingers.MergeError:
+        return
+    raise AssertionError("no failure for shares larger than the whole diffusion")
+
+
 def test_garbled_schematic_fails():
     try:
         merge_fingers.merge(netlist(f"X0 d g s vss {NFET} w=4 l=0.15"), netlist(f"XA d g s vss {NFET} W=8 nf=2"))

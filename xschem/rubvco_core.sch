@@ -6,8 +6,8 @@ S {}
 E {}
 T {rubvco core} -380 -560 0 0 0.5 0.5 {}
 T {pair: wide enough for a wanted-mode loop gain above 2 at every code while the upper mode stays under 0.6} 100 -420 0 0 0.2 0.2 {}
-T {primary MIM: brings C1 near 1.2 pF differential so the upper mode stays down} 500 -420 0 0 0.2 0.2 {}
-T {steering: wide for a small drop at up to 4.5 mA, so the tail stays in saturation} 100 -200 0 0 0.2 0.2 {}
+T {primary MIM: brings C1 near 1.2 pF differential so the upper mode stays down; two halves of 23 x 23 um in all, anti-parallel, so each tank net carries one bottom plate} 500 -420 0 0 0.2 0.2 {}
+T {steering: wide for a small drop at up to 4.5 mA, so the tail stays in saturation; 16 fingers of 2.5 um keep each drawn strip at 0.56 mA or less} 100 -200 0 0 0.2 0.2 {}
 T {dummy branch: takes the tail current to vdd while en is low} 400 -200 0 0 0.2 0.2 {}
 T {tail: 110 mirror units of W=8 L=1, 2.75 mA, keeps codes 0 and 1 under 1.3 V peak at ff_hot} 100 40 0 0 0.2 0.2 {}
 T {en inverter: drives only the dummy switch gate} 500 40 0 0 0.2 0.2 {}
@@ -29,15 +29,18 @@ C {lab_pin.sym} 20 -310 0 1 {name=l5 lab=tank_n}
 C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 20 -250 0 1 {name=l7 lab=common}
 C {lab_pin.sym} 20 -280 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -360 0 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -360 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=13.23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 -390 0 0 {name=l9 lab=tank_p}
 C {lab_pin.sym} 440 -330 0 0 {name=l10 lab=tank_n}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=M3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -360 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=13.23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -390 0 0 {name=l71 lab=tank_n}
+C {lab_pin.sym} 560 -330 0 0 {name=l72 lab=tank_p}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=M3 L=0.15 W=40 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=common}
 C {lab_pin.sym} -20 -140 0 0 {name=l12 lab=en}
 C {lab_pin.sym} 20 -110 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 20 -140 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=M4 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=M4 L=0.15 W=40 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 280 -140 0 0 {name=l16 lab=en_b}
 C {lab_pin.sym} 320 -110 0 1 {name=l17 lab=tail}
@@ -63,53 +66,21 @@ C {lab_pin.sym} 20 130 0 1 {name=l31 lab=boost}
 C {lab_pin.sym} -20 160 0 0 {name=l32 lab=bias_tail}
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l34 lab=vss}
-T {boost steering: the boost units stay in saturation whichever way b2 is} 100 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M9 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {boost switch: opens the drains of the b2 units while b2 is low, so they draw no current; W=10 keeps its drop small at 1.25 mA, in 4 fingers for the strip current} 100 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M9 L=0.15 W=10 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l36 lab=b2}
 C {lab_pin.sym} 20 330 0 1 {name=l37 lab=boost}
 C {lab_pin.sym} 20 300 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M10 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 280 300 0 0 {name=l40 lab=b2_b}
-C {lab_pin.sym} 320 330 0 1 {name=l41 lab=boost}
-C {lab_pin.sym} 320 300 0 1 {name=l42 lab=vss}
-T {b2 inverter: drives only the boost dummy switch} 500 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 240 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 210 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 420 240 0 0 {name=l44 lab=b2}
-C {lab_pin.sym} 460 270 0 1 {name=l45 lab=b2_b}
-C {lab_pin.sym} 460 240 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 320 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 290 0 1 {name=l47 lab=b2_b}
-C {lab_pin.sym} 420 320 0 0 {name=l48 lab=b2}
-C {lab_pin.sym} 460 350 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 460 320 0 1 {name=l50 lab=vss}
 T {b1 boost: 20 more units, 0.5 mA, in codes 2, 3, 6 and 7} 100 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M13[1:0] L=1 W=80 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=boost1}
 C {lab_pin.sym} -20 460 0 0 {name=l52 lab=bias_tail}
 C {lab_pin.sym} 20 490 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 20 460 0 1 {name=l54 lab=vss}
-T {b1 boost steering} 100 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M14 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {b1 boost switch: the same for the b1 units at 0.5 mA} 100 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M14 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l55 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l56 lab=b1}
 C {lab_pin.sym} 20 630 0 1 {name=l57 lab=boost1}
 C {lab_pin.sym} 20 600 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M15 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l60 lab=b1_b}
-C {lab_pin.sym} 320 630 0 1 {name=l61 lab=boost1}
-C {lab_pin.sym} 320 600 0 1 {name=l62 lab=vss}
-T {b1 inverter} 500 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 540 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 510 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 420 540 0 0 {name=l64 lab=b1}
-C {lab_pin.sym} 460 570 0 1 {name=l65 lab=b1_b}
-C {lab_pin.sym} 460 540 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 620 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 590 0 1 {name=l67 lab=b1_b}
-C {lab_pin.sym} 420 620 0 0 {name=l68 lab=b1}
-C {lab_pin.sym} 460 650 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 460 620 0 1 {name=l70 lab=vss}
