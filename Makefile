@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
-LEAF_CELLS := rubvco_core rubvco_bias rubvco_bank rubvco_buffer rubvco_cmldiv rubvco_cml2cmos rubvco_tspc
+LEAF_CELLS := rubvco_core rubvco_bias rubvco_bank rubvco_buffer rubvco_cmldiv rubvco_cml2cmos rubvco_tspc rubvco_iqdiv
 NETLISTS := $(LEAF_CELLS:%=$(NETLIST_DIR)/%.spice)
 
 .PHONY: all netlists clean test top sim layout extracted
@@ -65,6 +65,7 @@ test-rtl:
 
 test-measure:
 	python3 tests/test_measure.py
+	python3 tests/test_iq.py
 
 # real-number model
 
@@ -91,12 +92,13 @@ flow:
 # drawn core
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := rubvco_core rubvco_bank
+LAYOUT_CELLS := rubvco_core rubvco_bank rubvco_iqdiv
 LAYOUT_DIR := build/layout
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
-# run a layout script in the build folder, where it writes CELL.gds
+# run a layout script in the build folder, where it writes CELL.gds (and
+# the core's current table, rubvco_core.em)
 $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT_DIR)
 	rm -f $@
@@ -114,10 +116,11 @@ $(MERGED_DIR)/%.spice: $(LAYOUT_DIR)/%.gds $(NETLIST_DIR)/%.spice layout/merge_f
 	signoff extract signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@ --schematic $(NETLIST_DIR)/$*.spice
 
-# tests of the finger merge
+# tests of the finger merge and the current density table
 .PHONY: test-layout
 test-layout:
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_current_density.py
 
 # crossing corners, outside CI
 

@@ -26,9 +26,6 @@ XMq4 if_n gate_p mix_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 a
 XRif_p mix_drain if_p 0 sky130_fd_pr__res_high_po W=1 L=2
 XRif_n mix_drain if_n 0 sky130_fd_pr__res_high_po W=1 L=2
 
-* RF ports at the source level, one per quad half
-XRrf_a mix_source mix_source 0 sky130_fd_pr__res_high_po W=1 L=1
-
 * LO wiring to the mixer
 Cwire_p lo_p 0 50f
 Cwire_n lo_n 0 50f

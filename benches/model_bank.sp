@@ -52,9 +52,16 @@ set wr_vecnames
 set wr_singlescale
 
 * Five cycles at 2.44 GHz settle the drive; the fit takes the last two.
+* A supply or temperature step (step_run set) needs only the amplitude that
+* the bank's slopes are taken at.
+if $?step_run
+  set amps = ( 1.2 )
+else
+  set amps = ( 0.6 1.2 1.8 )
+end
 foreach mv 200 400 600 800 1000 1200 1400
   alterparam vtune = $mv/1000
-  foreach amp 0.6 1.2 1.8
+  foreach amp $amps
     alterparam amp=$amp
     reset
     tran 2p 2.05n 0 2p

@@ -13,7 +13,7 @@ rubvco model comparison, transistor circuit
 
 Ven en_src 0 {vdd}
 Ren en_src en 1k
-Xdut vdd 0 ibias vtune en b0 b1 b2 lo_p lo_n clk_div rubvco
+Xdut vdd 0 ibias vtune en b0 b1 b2 lo_p lo_n clk_div iq_en lo_i_p lo_i_n lo_q_p lo_q_n rubvco
 
 * counter clock input
 Xclock_load clk_div 0 0 vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_2
@@ -26,8 +26,18 @@ Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-foreach code 0 3 7
-  foreach mv 200 800 1400
+
+* Away from the corner's own supply and temperature (mid_only set) the
+* model is compared at mid band alone.
+if $?mid_only
+  set codes = ( 3 )
+  set tunes = ( 800 )
+else
+  set codes = ( 0 3 7 )
+  set tunes = ( 200 800 1400 )
+end
+foreach code $codes
+  foreach mv $tunes
     alterparam code=$code
     alterparam vtune_mv=$mv
     reset

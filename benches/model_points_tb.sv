@@ -10,12 +10,14 @@ module model_points_tb;
   real temp = 27.0;
   real vtune = 0.8;
   logic en = 1'b1;
+  logic iq_en = 1'b1;
   logic [2:0] band = 3'd0;
-  logic clk_div;
-  real f_vco, amplitude, pn_1mhz;
+  logic clk_div, clk_i, clk_q;
+  real f_vco, amplitude, pn_1mhz, image_rejection_db;
 
   rubvco_model #(.PARAMS(PARAMS)) vco (
-      .vdd, .temp, .vtune, .en, .band, .clk_div, .f_vco, .amplitude, .pn_1mhz);
+      .vdd, .temp, .vtune, .en, .iq_en, .band, .clk_div, .clk_i, .clk_q, .f_vco, .amplitude, .pn_1mhz,
+      .image_rejection_db);
 
   // evaluate each point and print it
   initial begin
@@ -31,11 +33,13 @@ module model_points_tb;
       vdd = supply;
       temp = celsius;
       #1;
-      $display("point %0d %.4f %.4f %.2f %.9e %.6e %.4f", code, tune, supply, celsius, f_vco, amplitude, pn_1mhz);
+      $display("point %0d %.4f %.4f %.2f %.9e %.6e %.4f %.4f %.4f", code, tune, supply, celsius, f_vco, amplitude,
+               pn_1mhz, vco.pn_leeson, vco.pn_bias);
       points++;
     end
     if (!$feof(fd)) $fatal(1, "model_points_tb: %s has an unreadable line after %0d points", POINTS, points);
     $fclose(fd);
+    $display("iq %.4f %.5f %.4f", vco.iq_phase_error, vco.iq_gain_error, image_rejection_db);
     $display("points %0d", points);
     $finish;
   end

@@ -14,7 +14,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 
-Xdut vdd 0 ibias vtune en b0 b1 b2 lo_p lo_n clk_div rubvco
+Xdut vdd 0 ibias vtune en b0 b1 b2 lo_p lo_n clk_div iq_en lo_i_p lo_i_n lo_q_p lo_q_n rubvco
 
 .control
 set num_threads=1

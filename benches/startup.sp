@@ -16,10 +16,20 @@ Iimbalance tank_n tank_p pulse(0 12u 5n 10p 10p 100p 1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* start from the operating point with en low
+* The operating point settles the bias filter, and en only steers the tail
+* current between the pair and its dummy branch. The record runs 45 ns past
+* the start-up limit, so a start-up inside the limit is measured and the post
+* script can check that the last tenth holds the amplitude of the tenth
+* before. The enable edge pulls the tail gate down by 1 to 2 mV, which the
+* filter gives back with its 1.6 us time constant, so the amplitude at the
+* end lies 1 to 2% under the fully settled one. At tt a final amplitude 5%
+* higher moved the 90% point by 1.5 ns at most, against a 200 ns limit.
 foreach code 0 7
   alterparam code=$code
   reset
-  tran 5p 1500n
+  tran 5p 250n
   let tank_p = v(tank_p)
   let tank_n = v(tank_n)
   let en = v(en)

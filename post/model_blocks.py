@@ -21,7 +21,29 @@ COIL_POINTS = 9
 NOISE_POINTS = 11
 SUPPLY_STEP_V = 0.05
 TEMP_STEP_C = 10.0
-CONDITIONS = ("nominal", "supply", "hot")
+SUPPLY_RANGE_V = (1.62, 1.98)
+TEMP_RANGE_C = (-40.0, 85.0)
+BANK_SLOPE_AMP_V = 1.2
+BIAS_OFFSET_HZ = 1.0e6
+IQ_DRIVE_AMP_V = 0.9
+IQ_CYCLES = 4
+
+# Quantities that carry supply and temperature slopes, each with its count.
+# The bank's slopes are taken at one secondary amplitude and hold at every other.
+SLOPED = (
+    ("coil_l1_h", COIL_POINTS),
+    ("coil_l2_h", COIL_POINTS),
+    ("coil_k", COIL_POINTS),
+    ("coil_r1_ohm", COIL_POINTS),
+    ("coil_r2_ohm", COIL_POINTS),
+    ("core_c_f", CORE_STATES * len(PRIMARY_AMPS_V)),
+    ("core_itail_a", CORE_STATES),
+    ("load_c_f", len(PRIMARY_AMPS_V)),
+    ("load_g_s", len(PRIMARY_AMPS_V)),
+    ("bank_c_f", CODES * len(BANK_TUNE_MV)),
+    ("bank_g_s", CODES * len(BANK_TUNE_MV)),
+)
+SLOPE_SUFFIXES = ("per_v_down", "per_v_up", "per_c_down", "per_c_up")
 
 # Every row of the parameter file, in the order that rtl/rubvco_model.sv reads it.
 LAYOUT = (
@@ -37,10 +59,8 @@ LAYOUT = (
     ("core_c_f", CORE_STATES * len(PRIMARY_AMPS_V)),
     ("core_g_s", CORE_STATES * len(PRIMARY_AMPS_V)),
     ("core_itail_a", CORE_STATES),
-    ("core_c_per_v", CORE_STATES),
-    ("core_c_per_c", CORE_STATES),
-    ("core_itail_per_v", CORE_STATES),
-    ("core_itail_per_c", CORE_STATES),
+    ("core_gm_s", CORE_STATES),
+    ("bias_vn_v", CORE_STATES),
     ("noise_freq_hz", NOISE_POINTS),
     ("core_noise_a2_hz", CORE_STATES * NOISE_POINTS),
     ("load_c_f", len(PRIMARY_AMPS_V)),
@@ -49,6 +69,9 @@ LAYOUT = (
     ("bank_amp_v", len(BANK_AMPS_V)),
     ("bank_c_f", CODES * len(BANK_TUNE_MV) * len(BANK_AMPS_V)),
     ("bank_g_s", CODES * len(BANK_TUNE_MV) * len(BANK_AMPS_V)),
+) + tuple((f"{name}_{suffix}", count) for name, count in SLOPED for suffix in SLOPE_SUFFIXES) + (
+    ("iq_phase_error_deg", 1),
+    ("iq_gain_error_db", 1),
 )
 HEADER = "rubvco_model_parameters"
 
@@ -184,22 +207,74 @@ def spice_levels(root):
     return "".join(text)
 
 
-def condition_header(header, condition):
-    """The signoff header, with vdd or the temperature stepped for a sensitivity run."""
-    if condition == "nominal":
-        return header
-    if condition == "supply":
-        pattern, step = r"^\.param vdd=([-+0-9.eE]+)[ \t]*$", SUPPLY_STEP_V
-        replace = lambda found: f".param vdd={float(found.group(1)) + step:.6g}"
-    elif condition == "hot":
-        pattern, step = r"^\.temp ([-+0-9.eE]+)[ \t]*$", TEMP_STEP_C
-        replace = lambda found: f".temp {float(found.group(1)) + step:.6g}"
-    else:
-        raise ModelError(f"unknown condition {condition}")
-    text, count = re.subn(pattern, replace, header, flags=re.MULTILINE)
-    if count != 1:
-        raise ModelError(f"header has {count} lines for the {condition} step, expected 1")
-    return text
+VDD_LINE = r"^\.param vdd=([-+0-9.eE]+)[ \t]*$"
+TEMP_LINE = r"^\.temp ([-+0-9.eE]+)[ \t]*$"
+
+
+def with_conditions(header, vdd=None, temp=None):
+    """The signoff header with its supply or temperature line set to another value."""
+    for value, pattern, line in ((vdd, VDD_LINE, ".param vdd={:.6g}"), (temp, TEMP_LINE, ".temp {:.6g}")):
+        if value is None:
+            continue
+        header, count = re.subn(pattern, line.format(value), header, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError(f"header has {count} lines for '{line.split()[0]}', expected 1")
+    return header
+
+
+def step_conditions(vdd, temp):
+    """Supply and temperature steps that stay inside the specified ranges, both ways where both fit."""
+    steps = {}
+    for kind, centre, step, (low, high) in (("supply", vdd, SUPPLY_STEP_V, SUPPLY_RANGE_V),
+                                            ("temp", temp, TEMP_STEP_C, TEMP_RANGE_C)):
+        for direction, sign in (("down", -1.0), ("up", 1.0)):
+            value = centre + sign * step
+            if low - 1e-9 <= value <= high + 1e-9:
+                steps[f"{kind}_{direction}"] = (kind, value)
+        if f"{kind}_down" not in steps and f"{kind}_up" not in steps:
+            raise ModelError(f"no {kind} step from {centre:g} fits inside {low:g}..{high:g}")
+    return steps
+
+
+def sloped_view(fit):
+    """The values of one condition that carry slopes, flat, with the bank at its slope amplitude."""
+    amps = list(fit["bank_fit_amps"])
+    if BANK_SLOPE_AMP_V not in amps:
+        raise ModelError(f"the bank was not run at {BANK_SLOPE_AMP_V} V")
+    column = amps.index(BANK_SLOPE_AMP_V)
+    view = {}
+    for name, count in SLOPED:
+        values = np.asarray(fit[name], dtype=float)
+        if name.startswith("bank_"):
+            values = values[:, :, column]
+        view[name] = values.ravel()
+        if len(view[name]) != count:
+            raise ModelError(f"{name} has {len(view[name])} sloped values, expected {count}")
+    return view
+
+
+def slopes(views, centre, steps):
+    """Down and up slopes against supply and temperature from the stepped conditions.
+
+    A side that lies outside the specified range takes the slope of the other side.
+    """
+    result = {}
+    for kind, unit in (("supply", "v"), ("temp", "c")):
+        for name, _ in SLOPED:
+            found = {}
+            for direction in ("down", "up"):
+                condition = f"{kind}_{direction}"
+                if condition not in steps:
+                    continue
+                if condition not in views:
+                    raise ModelError(f"the {condition} condition was not characterised")
+                step = steps[condition][1] - centre[kind]
+                found[direction] = (views[condition][name] - views["nominal"][name]) / step
+            if not found:
+                raise ModelError(f"no {kind} step for {name}")
+            result[f"{name}_per_{unit}_down"] = found.get("down", found.get("up"))
+            result[f"{name}_per_{unit}_up"] = found.get("up", found.get("down"))
+    return result
 
 
 def header_value(header, pattern, what):
@@ -209,11 +284,12 @@ def header_value(header, pattern, what):
     return float(found[0])
 
 
-def run_deck(folder, deck):
-    """Run one deck with ngspice in folder and fail on any error in its log."""
+def run_deck(folder, deck, flags=()):
+    """Run one deck with ngspice in folder, with control variables set, and fail on any error in its log."""
     log = os.path.join(folder, deck.replace(".sp", ".log"))
+    command = ["ngspice", "-b"] + [f"-D{flag}=1" for flag in flags] + [deck]
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
@@ -247,15 +323,16 @@ def signoff_inputs():
     return header, paths["SIGNOFF_NETLIST"]
 
 
-def primary_fit(folder):
-    """Core and load admittances, tail currents and core noise of one condition."""
+def primary_fit(folder, nominal=True):
+    """Core and load admittances and tail currents of one condition, with the noise and gm at the corner."""
     columns = ["time"]
     for state in range(CORE_STATES):
-        columns += [f"v{state}", f"i{state}", f"d{state}"]
+        columns += [f"v{state}", f"i{state}", f"d{state}", f"g{state}"]
     columns += ["vl", "il"]
     core_c = np.zeros((CORE_STATES, len(PRIMARY_AMPS_V)))
     core_g = np.zeros_like(core_c)
     tail = np.zeros_like(core_c)
+    gate = np.zeros_like(core_c)
     load_c = np.zeros(len(PRIMARY_AMPS_V))
     load_g = np.zeros_like(load_c)
     for column, amp in enumerate(PRIMARY_AMPS_V):
@@ -264,77 +341,146 @@ def primary_fit(folder):
         for state in range(CORE_STATES):
             core_c[state, column], core_g[state, column] = admittance(time, table[f"v{state}"], table[f"i{state}"])
             tail[state, column] = mean_over_cycles(time, table[f"d{state}"])
+            gate[state, column] = mean_over_cycles(time, table[f"g{state}"])
         load_c[column], load_g[column] = admittance(time, table["vl"], table["il"])
+    if np.any(tail <= 0):
+        raise ModelError("a core state draws no tail current")
+    middle = len(PRIMARY_AMPS_V) // 2
+    fit = {
+        "core_c_f": core_c,
+        "core_g_s": core_g,
+        "core_itail_a": tail[:, middle],
+        "load_c_f": load_c,
+        "load_g_s": load_g,
+    }
+    if not nominal:
+        return fit
+
+    # tail gm from the stepped tail gate at the middle amplitude
+    table = measure.read_table(folder, "model_primary_step.txt", columns)
+    gm = np.zeros(CORE_STATES)
+    for state in range(CORE_STATES):
+        moved = mean_over_cycles(table["time"], table[f"g{state}"]) - gate[state, middle]
+        if abs(moved) < 1e-4:
+            raise ModelError(f"model_primary_step: the tail gate of state {state} moved only {moved * 1e3:.4f} mV")
+        gm[state] = (mean_over_cycles(table["time"], table[f"d{state}"]) - tail[state, middle]) / moved
+    if np.any(gm <= 0):
+        raise ModelError(f"a tail gm is not positive ({gm})")
+
+    # core noise near the carrier and tail-gate noise at the offset
     noise = []
     frequencies = None
+    bias = np.zeros(CORE_STATES)
     for state in range(CORE_STATES):
         table = measure.read_table(folder, f"model_noise_{state}.txt", ("frequency", "si"))
         if len(table["frequency"]) != NOISE_POINTS:
             raise ModelError(f"model_noise_{state}.txt has {len(table['frequency'])} points, expected {NOISE_POINTS}")
         frequencies = table["frequency"]
         noise.append(table["si"] ** 2)
-    if np.any(tail <= 0):
-        raise ModelError("a core state draws no tail current")
-    middle = len(PRIMARY_AMPS_V) // 2
-    return {
-        "core_c_f": core_c,
-        "core_g_s": core_g,
-        "core_itail_a": tail[:, middle],
+        table = measure.read_table(folder, f"model_bias_noise_{state}.txt", ("frequency", "vn"), minimum_rows=2)
+        if not table["frequency"][0] <= BIAS_OFFSET_HZ <= table["frequency"][-1]:
+            raise ModelError(f"model_bias_noise_{state}.txt does not span {BIAS_OFFSET_HZ / 1e6:g} MHz")
+        bias[state] = np.interp(BIAS_OFFSET_HZ, table["frequency"], table["vn"])
+    if np.any(bias <= 0):
+        raise ModelError("a tail gate shows no noise")
+    fit.update({
+        "core_gm_s": gm,
+        "bias_vn_v": bias,
         "noise_freq_hz": frequencies,
         "core_noise_a2_hz": np.array(noise),
-        "load_c_f": load_c,
-        "load_g_s": load_g,
-    }
+    })
+    return fit
 
 
-def bank_fit(folder):
+def bank_fit(folder, amps=BANK_AMPS_V):
     columns = ["time"] + [f"{kind}{code}" for code in range(CODES) for kind in "vi"]
-    bank_c = np.zeros((CODES, len(BANK_TUNE_MV), len(BANK_AMPS_V)))
+    bank_c = np.zeros((CODES, len(BANK_TUNE_MV), len(amps)))
     bank_g = np.zeros_like(bank_c)
     for row, millivolts in enumerate(BANK_TUNE_MV):
-        for column, amp in enumerate(BANK_AMPS_V):
+        for column, amp in enumerate(amps):
             table = measure.read_table(folder, f"model_bank_{millivolts}_{amp:g}.txt", columns)
             for code in range(CODES):
                 bank_c[code, row, column], bank_g[code, row, column] = admittance(
                     table["time"], table[f"v{code}"], table[f"i{code}"])
     if np.any(bank_c <= 0):
         raise ModelError("a bank capacitance is not positive")
-    return {"bank_c_f": bank_c, "bank_g_s": bank_g}
+    return {"bank_c_f": bank_c, "bank_g_s": bank_g, "bank_fit_amps": tuple(amps)}
+
+
+def coil_run_fit(folder):
+    primary = measure.read_table(folder, "model_coil_primary.txt", ("frequency", "z11re", "z11im", "z21re", "z21im"))
+    secondary = measure.read_table(folder, "model_coil_secondary.txt", ("frequency", "z22re", "z22im", "z12re", "z12im"))
+    return coil_fit(primary, secondary)
+
+
+def image_rejection_db(phase_error_deg, gain_error_db):
+    """Image rejection of a quadrature pair with the given phase and gain errors."""
+    gain = 10.0 ** (gain_error_db / 20.0)
+    cosine = math.cos(math.radians(phase_error_deg))
+    return 10.0 * math.log10((1.0 + 2.0 * gain * cosine + gain ** 2) / (1.0 - 2.0 * gain * cosine + gain ** 2))
+
+
+def iq_fit(folder, freq=DRIVE_HZ):
+    """Phase error of Q against I (positive when Q lags by more than 90 degrees) and gain error of Q."""
+    table = measure.read_table(folder, "model_iq.txt", ("time", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n"))
+    time = table["time"]
+    half = 0.5 * freq
+    in_phase = phasor(time, table["lo_i_p"] - table["lo_i_n"], half, IQ_CYCLES)
+    quadrature = phasor(time, table["lo_q_p"] - table["lo_q_n"], half, IQ_CYCLES)
+    if abs(in_phase) < 1e-2 or abs(quadrature) < 1e-2:
+        raise ModelError(f"model_iq: no output at f/2 (I {abs(in_phase) * 1e3:.2f} mV, Q {abs(quadrature) * 1e3:.2f} mV)")
+
+    # The phasor angle grows with lead, so Q's lag is I's angle minus Q's.
+    lag = math.degrees(math.atan2(in_phase.imag, in_phase.real) - math.atan2(quadrature.imag, quadrature.real))
+    lag = (lag + 180.0) % 360.0 - 180.0
+    error = lag - 90.0
+    if abs(error) > 45.0:
+        raise ModelError(f"model_iq: Q lags I by {lag:.2f} degrees, not near 90")
+    return {"iq_phase_error_deg": error, "iq_gain_error_db": 20.0 * math.log10(abs(quadrature) / abs(in_phase))}
 
 
 def characterise(folder, root="."):
-    """Simulate the blocks at the signoff corner and write model.params in folder."""
+    """Simulate the blocks at the signoff corner and at steps around it, and write model.params in folder."""
     header, netlist = signoff_inputs()
-    vdd = header_value(header, r"^\.param vdd=([-+0-9.eE]+)[ \t]*$", "vdd")
-    temp = header_value(header, r"^\.temp ([-+0-9.eE]+)[ \t]*$", "the temperature")
+    vdd = header_value(header, VDD_LINE, "vdd")
+    temp = header_value(header, TEMP_LINE, "the temperature")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    steps = step_conditions(vdd, temp)
+    measure.progress(f"model: corner {corner} at {vdd:g} V, {temp:g} C, steps " + ", ".join(
+        f"{name} ({value:g})" for name, (_, value) in steps.items()))
 
-    # one folder a condition, with the coil and bank decks at the corner itself
-    places = {condition: os.path.join(folder, condition) for condition in CONDITIONS}
-    for condition, place in places.items():
-        decks = ("model_primary.sp",) + (("model_coil.sp", "model_bank.sp") if condition == "nominal" else ())
-        prepare_folder(place, root, condition_header(header, condition), netlist, decks)
+    # one folder a condition, the corner's own first
+    headers = {"nominal": header}
+    for name, (kind, value) in steps.items():
+        headers[name] = with_conditions(header, **({"vdd": value} if kind == "supply" else {"temp": value}))
+    decks = ("model_coil.sp", "model_bank.sp", "model_primary.sp")
+    views = {}
+    for name, text in headers.items():
+        place = os.path.join(folder, name)
+        stepped = name != "nominal"
+        prepare_folder(place, root, text, netlist, decks + ("lo_load.spice",))
 
-    # coil and secondary at the corner
-    nominal = places["nominal"]
-    run_deck(nominal, "model_coil.sp")
-    coil_columns = ("frequency", "z11re", "z11im", "z21re", "z21im")
-    primary_coil = measure.read_table(nominal, "model_coil_primary.txt", coil_columns)
-    secondary_coil = measure.read_table(nominal, "model_coil_secondary.txt", ("frequency", "z22re", "z22im", "z12re", "z12im"))
-    parameters = coil_fit(primary_coil, secondary_coil)
-    run_deck(nominal, "model_bank.sp")
-    parameters.update(bank_fit(nominal))
+        # A stepped condition runs the bank at one amplitude and skips the noise and gm runs.
+        for deck in decks:
+            run_deck(place, deck, ("step_run",) if stepped else ())
+        fit = coil_run_fit(place)
+        fit.update(bank_fit(place, (BANK_SLOPE_AMP_V,) if stepped else BANK_AMPS_V))
+        fit.update(primary_fit(place, nominal=not stepped))
+        views[name] = sloped_view(fit)
+        if not stepped:
+            parameters = {key: value for key, value in fit.items() if key != "bank_fit_amps"}
+    parameters.update(slopes(views, {"supply": vdd, "temp": temp}, steps))
 
-    # primary at the corner and one step of supply and temperature
-    fits = {}
-    for condition, place in places.items():
-        run_deck(place, "model_primary.sp")
-        fits[condition] = primary_fit(place)
-    parameters.update(fits["nominal"])
-    middle = len(PRIMARY_AMPS_V) // 2
-    for name, condition, step in (("per_v", "supply", SUPPLY_STEP_V), ("per_c", "hot", TEMP_STEP_C)):
-        parameters[f"core_c_{name}"] = (fits[condition]["core_c_f"][:, middle] - fits["nominal"]["core_c_f"][:, middle]) / step
-        parameters[f"core_itail_{name}"] = (fits[condition]["core_itail_a"] - fits["nominal"]["core_itail_a"]) / step
+    # quadrature divider driven by the buffer at the corner
+    place = os.path.join(folder, "nominal")
+    if not re.search(r"^\.subckt\s+rubvco_iqdiv\b", open(netlist).read(), flags=re.MULTILINE | re.IGNORECASE):
+        raise ModelError("the signoff netlist holds no rubvco_iqdiv, so the quadrature outputs cannot be characterised")
+    prepare_folder(place, root, header, netlist, ("model_iq.sp", "lo_load.spice"))
+    run_deck(place, "model_iq.sp")
+    parameters.update(iq_fit(place))
+    measure.progress(f"model: Q lags I by 90 {parameters['iq_phase_error_deg']:+.3f} degrees, gain error "
+                     f"{parameters['iq_gain_error_db']:+.4f} dB, image rejection "
+                     f"{image_rejection_db(parameters['iq_phase_error_deg'], parameters['iq_gain_error_db']):.2f} dB")
 
     parameters.update({
         "vdd_v": vdd,
@@ -378,32 +524,40 @@ def run_model(folder, parameters, points, root="."):
 
 
 def parse_model_output(text, expected):
+    """Points and the quadrature line printed by benches/model_points_tb.sv."""
     results = []
     count = None
+    quadrature = None
     for line in text.splitlines():
         fields = line.split()
-        if not fields:
+        if not fields or fields[0] not in ("point", "points", "iq"):
             continue
+        wanted = {"point": 10, "points": 2, "iq": 4}[fields[0]]
+        if len(fields) != wanted:
+            raise ModelError(f"model output line has {len(fields)} fields, expected {wanted}: {line!r}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ModelError(f"model output line is garbled: {line!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"model output line is not finite: {line!r}")
         if fields[0] == "point":
-            if len(fields) != 8:
-                raise ModelError(f"model output line has {len(fields)} fields: {line!r}")
-            try:
-                values = [float(field) for field in fields[1:]]
-            except ValueError:
-                raise ModelError(f"model output line is garbled: {line!r}")
-            if not all(math.isfinite(value) for value in values):
-                raise ModelError(f"model output line is not finite: {line!r}")
             results.append({
                 "code": int(values[0]), "vtune": values[1], "vdd": values[2], "temp": values[3],
-                "freq": values[4], "amplitude": values[5], "pn": values[6],
+                "freq": values[4], "amplitude": values[5], "pn": values[6], "leeson": values[7], "bias": values[8],
             })
-        elif fields[0] == "points":
-            count = int(fields[1])
+        elif fields[0] == "iq":
+            quadrature = {"phase_error_deg": values[0], "gain_error_db": values[1], "image_rejection_db": values[2]}
+        else:
+            count = int(values[0])
     if count is None or count != expected or len(results) != expected:
         raise ModelError(f"model gave {len(results)} points (summary {count}), expected {expected}")
+    if quadrature is None:
+        raise ModelError("model output has no quadrature line")
     for result in results:
         if result["freq"] <= 0:
             raise ModelError(f"model frequency at code {result['code']}, {result['vtune']} V is not positive")
+        result["iq"] = quadrature
     return results
 
 

@@ -43,7 +43,17 @@ def figures_from(results):
         ("kvco_mhz_per_v", kvco),
     ]
     figures += [(f"amp_code{code}_v", at(code, MID_TUNE_V)["amplitude"]) for code in AMPLITUDE_CODES]
-    figures += [("pn_worst_dbc", max(result["pn"] for result in results))]
+    figures += [
+        ("pn_worst_dbc", max(result["pn"] for result in results)),
+        ("pn_bias_worst_dbc", max(result["bias"] for result in results)),
+        ("pn_leeson_worst_dbc", max(result["leeson"] for result in results)),
+    ]
+    quadrature = results[0]["iq"]
+    figures += [
+        ("iq_phase_error_deg", quadrature["phase_error_deg"]),
+        ("iq_gain_error_db", quadrature["gain_error_db"]),
+        ("image_rejection_db", quadrature["image_rejection_db"]),
+    ]
     figures += [(f"f_code{code}_mid_ghz", mid[code] / 1e9) for code in CODES]
     return figures
 

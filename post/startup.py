@@ -9,6 +9,7 @@ COLUMNS = ("time", "tank_p", "tank_n", "en", "bias_tail")
 SETTLED_FRACTION = 0.9
 FINAL_FRACTION = 0.1
 DEAD_AMPLITUDE_V = 0.05
+SETTLED_DRIFT = 0.005
 
 
 def measure_code(folder, code):
@@ -33,13 +34,21 @@ def measure_code(folder, code):
     centres = 0.5 * (begins + ends)
 
     # average the last tenth for the final amplitude
-    tail_start = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
-    last = begins >= tail_start
-    if not np.any(last):
-        raise measure.MeasureError(f"startup_{code}: no whole cycle in the last tenth of the record")
+    span = FINAL_FRACTION * (time[-1] - time[0])
+    last = begins >= time[-1] - span
+    before = (begins >= time[-1] - 2.0 * span) & ~last
+    if not np.any(last) or not np.any(before):
+        raise measure.MeasureError(f"startup_{code}: no whole cycle in one of the last two tenths of the record")
     final = float(np.mean(peaks[last]))
     if final < DEAD_AMPLITUDE_V:
         raise measure.MeasureError(f"startup_{code}: final amplitude {final:.4f} V, no oscillation")
+
+    # A record that ends while the amplitude still moves has no final amplitude.
+    drift = final / float(np.mean(peaks[before])) - 1.0
+    if abs(drift) > SETTLED_DRIFT:
+        raise measure.MeasureError(
+            f"startup_{code}: the amplitude moves {100 * drift:+.2f}% over the last tenth of the record, "
+            f"more than {100 * SETTLED_DRIFT:.1f}%, so the record ends before it settles")
 
     # settle after the last cycle below the threshold
     low = np.nonzero(peaks < SETTLED_FRACTION * final)[0]
@@ -52,7 +61,15 @@ def measure_code(folder, code):
     after = time >= edge
     reference = float(np.interp(edge, time, table["bias_tail"]))
     droop = float(np.max(np.abs(table["bias_tail"][after] - reference)))
-    return settle, final, droop
+    if reference <= 0:
+        raise measure.MeasureError(f"startup_{code}: the tail gate sits at {reference:.4f} V at the en edge")
+
+    # The filter is still taking the tail gate back over the last tenth.
+    offset = measure.time_average(time, table["bias_tail"], time[-1] - span, time[-1]) - reference
+    measure.progress(f"startup: code {code}: settled {settle * 1e9:.2f} ns after the edge, final {final:.4f} V, "
+                     f"tail gate {reference:.4f} V moved {droop * 1e3:.4f} mV ({100 * droop / reference:.4f}%), "
+                     f"{offset * 1e3:+.4f} mV off at the end")
+    return settle, final, droop, droop / reference, offset
 
 
 def run(folder):
@@ -61,12 +78,16 @@ def run(folder):
     figures = [
         ("settle_ns", max(result[0] for result in results.values()) * 1e9),
         ("droop_mv", max(result[2] for result in results.values()) * 1e3),
+        ("droop_pct", max(result[3] for result in results.values()) * 100),
+        ("gate_offset_end_mv", max((result[4] for result in results.values()), key=abs) * 1e3),
     ]
-    for code, (settle, final, droop) in results.items():
+    for code, (settle, final, droop, share, offset) in results.items():
         figures += [
             (f"settle_ns_{code}", settle * 1e9),
             (f"final_v_{code}", final),
             (f"droop_mv_{code}", droop * 1e3),
+            (f"droop_pct_{code}", share * 100),
+            (f"gate_offset_end_mv_{code}", offset * 1e3),
         ]
     return figures
 

@@ -52,6 +52,26 @@ def measure_point(folder, code, millivolts, start_kind):
     return point
 
 
+def band_overlap(bands):
+    """Least mean tuning range of two adjacent codes, in steps between them.
+
+    bands maps a code to its (low, high) frequency ends. A ratio of 1 means the two
+    bands just touch, and each step above it is one more step of overlap.
+    """
+    ratios = []
+    for code in sorted(bands):
+        if code + 1 not in bands:
+            continue
+        (low, high), (next_low, next_high) = bands[code], bands[code + 1]
+        step = 0.5 * ((high - next_high) + (low - next_low))
+        if step <= 0:
+            raise measure.MeasureError(f"code {code + 1} does not tune below code {code}")
+        ratios.append((0.5 * ((high - low) + (next_high - next_low)) / step, code))
+    if not ratios:
+        raise measure.MeasureError("no two adjacent codes to compare")
+    return min(ratios)
+
+
 def run(folder):
     # measure every point
     requests = [(code, mv, "diff") for code in CODES for mv in TUNING_MV]
@@ -63,19 +83,24 @@ def run(folder):
     # Build the band union only from codes with both tuning ends in mode, so that a dead
     # or upper-mode band leaves a gap instead of stopping the measurement.
     intervals = []
+    bands = {}
     for code in CODES:
         ends = [point for point in normal if point["code"] == code]
         if any(point["wrong_mode"] for point in ends):
             measure.progress(f"sweep: code {code} left out of the band union")
             continue
         intervals.append([point["frequency"] / 1e9 for point in ends])
+        bands[code] = (min(intervals[-1]), max(intervals[-1]))
     low_edge, high_edge = measure.band_union(intervals, TARGET_GHZ)
+    overlap, overlap_code = band_overlap(bands)
+    measure.progress(f"sweep: least overlap {overlap:.3f} steps between codes {overlap_code} and {overlap_code + 1}")
 
     figures = [
         ("low_edge_ghz", low_edge),
         ("high_edge_ghz", high_edge),
         ("buffer_vpp", min(point["lo_vpp"] for point in normal)),
         ("wrong_mode", sum(point["wrong_mode"] for point in points)),
+        ("overlap_steps", overlap),
     ]
     errors = [point["div_error"] for point in points if point["div_error"] is not None]
     if errors:

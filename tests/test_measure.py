@@ -232,6 +232,33 @@ def test_sweep_known_answer():
         close(values["f_3_1400_diff"], 2.65, 1e-4)
         close(values["f_4_1400_diff"], 2.39, 1e-4)
         close(values["off_switch_min_v"], 0.6, 2e-3)
+        close(values["overlap_steps"], 1.6, 1e-3)
+
+
+def test_sweep_overlap_worst_pair_both_orders():
+    # Narrow the top band at its low end or the bottom band at its high end by 40 MHz.
+    # The pair holding it then has a mean range of 0.14 GHz over a step of 0.12 GHz,
+    # against 1.6 steps for every other pair.
+    for narrow in (0, 7):
+        def frequency(code, millivolts):
+            value = sweep_frequency(code, millivolts)
+            ends = (sweep_frequency(code, 200), sweep_frequency(code, 1400))
+            if code == narrow == 0 and value == min(ends):
+                return value + 0.04e9
+            if code == narrow == 7 and value == max(ends):
+                return value - 0.04e9
+            return value
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(folder, lambda code, mv, kind: 0.5, frequency=frequency)
+            values = figures(run_script("sweep.py", folder))
+        close(values["overlap_steps"], 0.14 / 0.12, 1e-3)
+
+
+def test_sweep_overlap_needs_falling_codes():
+    with tempfile.TemporaryDirectory() as folder:
+        write_sweep(folder, lambda code, mv, kind: 0.5,
+                    frequency=lambda code, millivolts: sweep_frequency(7 - code if code in (3, 4) else code, millivolts))
+        assert_fails(run_script("sweep.py", folder))
 
 
 def test_sweep_wrong_mode_dead_band_and_division():
@@ -320,10 +347,12 @@ def test_sweep_union_without_target_fails():
 def startup_envelope(shape):
     if shape == "ramp":
         return [0.0, 100e-9, 170e-9], [0.0, 1.0, 1.0]
+    if shape == "late":
+        return [0.0, 20e-9, 170e-9], [0.0, 0.8, 1.0]
     return [0.0, 40e-9, 50e-9, 60e-9, 70e-9, 170e-9], [0.0, 0.95, 0.85, 0.85, 1.0, 1.0]
 
 
-def write_startup(folder, code, shape, droop, seed):
+def write_startup(folder, code, shape, droop, seed, end_offset=0.0):
     edge = 20e-9
     time = uneven_time(190e-9, 5e-12, seed)
     enable = np.interp(time, [0, edge - 25e-12, edge + 25e-12, 1], [0, 0, 1.8, 1.8])
@@ -332,6 +361,7 @@ def write_startup(folder, code, shape, droop, seed):
     wave = envelope * np.sin(2 * np.pi * 2.4e9 * time) + 1e-3
     tail = 0.73 + 0.03 * np.exp(-((time - 8e-9) / 1e-9) ** 2)
     tail += droop * np.exp(-((time - edge - 5e-9) / 2e-9) ** 2)
+    tail += end_offset * (time > edge + 60e-9)
     write_table(folder, f"startup_{code}.txt", {
         "time": time, "tank_p": 1.8 + 0.5 * wave, "tank_n": 1.8 - 0.5 * wave, "en": enable, "bias_tail": tail,
     })
@@ -351,6 +381,27 @@ def test_startup_known_answer_both_orders():
         close(values["final_v_7"], 0.6, 0.005)
         close(values["droop_mv"], 12.0, 0.05)
         close(values["droop_mv_0"], abs(droops[0]) * 1e3, 0.05)
+        close(values["droop_pct"], 100 * 12e-3 / 0.73, 0.01)
+        close(values["droop_pct_7"], 100 * abs(droops[1]) / 0.73, 0.01)
+
+
+def test_startup_gate_offset_at_the_end_both_orders():
+    for offsets in ((-2e-3, 1e-3), (1e-3, -2e-3)):
+        with tempfile.TemporaryDirectory() as folder:
+            write_startup(folder, 0, "ramp", 0.0, 18, end_offset=offsets[0])
+            write_startup(folder, 7, "dip", 0.0, 19, end_offset=offsets[1])
+            values = figures(run_script("startup.py", folder))
+        close(values["gate_offset_end_mv"], -2.0, 1e-3)
+        close(values["gate_offset_end_mv_0"], offsets[0] * 1e3, 1e-3)
+        close(values["gate_offset_end_mv_7"], offsets[1] * 1e3, 1e-3)
+
+
+def test_startup_record_ending_unsettled_fails():
+    # The amplitude still climbs 1.3% a tenth of the record at its end.
+    with tempfile.TemporaryDirectory() as folder:
+        write_startup(folder, 0, "ramp", 0.0, 16)
+        write_startup(folder, 7, "late", 0.0, 17)
+        assert_fails(run_script("startup.py", folder))
 
 
 def test_startup_never_enabled_fails():
@@ -372,26 +423,48 @@ def test_startup_never_enabled_fails():
 
 # phase noise
 
-def write_phase_noise_point(folder, label, amplitude, resistance, quality, factor, oscillation, seed):
+# tail-gate noise, K_I and tail gm of a point, and the gate step of the sensitivity run
+QUIET_BIAS = (1e-12, -1.5e9, 0.03)
+GATE_STEP_V = 2.5e-3
+
+
+def write_phase_noise_point(folder, label, amplitude, resistance, quality, factor, oscillation, seed, bias=QUIET_BIAS):
     frequency = np.linspace(1.0e9, 4.0e9, 3001)
     impedance = resistance / (1 + 1j * quality * (frequency / oscillation - oscillation / frequency))
     write_table(folder, f"pn_{label}_ac.txt", {"frequency": frequency, "zre": impedance.real, "zim": impedance.imag})
     noise_frequency = np.linspace(1.0e9, 4.0e9, 301)
     density = math.sqrt((factor - 1) * 4 * BOLTZMANN * ROOM_KELVIN / resistance)
     write_table(folder, f"pn_{label}_noise.txt", {"frequency": noise_frequency, "si": density + 0 * noise_frequency})
+    density, hz_per_amp, transconductance = bias
+    write_table(folder, f"pn_{label}_bias.txt", {"frequency": np.array([0.9e6, 1.0e6, 1.1e6]),
+                                                  "vn": density * np.array([1.1, 1.0, 0.9])})
     time = uneven_time(20e-9, 2e-12, seed)
-    wave = 0.5 * amplitude * np.sin(2 * np.pi * oscillation * time)
-    write_table(folder, f"pn_{label}_tran.txt", {"time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave})
+    current_step = transconductance * GATE_STEP_V
+    for run, gate, current, shift in (("tran", 0.73, 3e-3, 0.0),
+                                      ("step", 0.73 + GATE_STEP_V, 3e-3 + current_step, hz_per_amp * current_step)):
+        wave = 0.5 * amplitude * np.sin(2 * np.pi * (oscillation + shift) * time)
+        write_table(folder, f"pn_{label}_{run}.txt", {
+            "time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave,
+            "bias_tail": gate + 0 * time, "tail_current": current + 0 * time})
 
 
 PHASE_NOISE_LABELS = [f"{code}_{mv}" for code in range(8) for mv in (200, 1400)]
 QUIET_POINT = (1.2, 555, 9, 3, 2.8e9)
 
 
-def write_phase_noise(folder, special):
-    # Every point but the special ones gets the quiet tank of code 0.
+def write_phase_noise(folder, special, bias=None):
+    # Every point but the special ones gets the quiet tank of code 0 and a quiet bias line.
     for seed, label in enumerate(PHASE_NOISE_LABELS):
-        write_phase_noise_point(folder, label, *special.get(label, QUIET_POINT), seed)
+        write_phase_noise_point(folder, label, *special.get(label, QUIET_POINT), seed,
+                                bias=(bias or {}).get(label, QUIET_BIAS))
+
+
+def bias_line(density, hz_per_amp, transconductance):
+    return 10 * math.log10(0.5 * (hz_per_amp * transconductance * density / 1e6) ** 2)
+
+
+def power_sum(first, second):
+    return 10 * math.log10(10 ** (first / 10) + 10 ** (second / 10))
 
 
 def leeson(amplitude, resistance, quality, factor, oscillation, kelvin=ROOM_KELVIN):
@@ -448,6 +521,64 @@ def test_phase_noise_uses_signoff_temperature():
     close(values["pn_1mhz_dbc"], leeson(0.67, 264, 8, factor, 2.2e9, kelvin), 0.05)
 
 
+def test_bias_line_known_answer():
+    # 5 nV/rtHz on the tail gate, K_I = -2 MHz/mA and gm = 40 mS: K_v = 80 MHz/V,
+    # S_phi = (80e6 * 5e-9 / 1e6)^2 = 1.6e-13 and L = 10 log10(8e-14) = -130.969 dBc/Hz.
+    close(bias_line(5e-9, -2e9, 0.04), -130.969, 0.001)
+    with tempfile.TemporaryDirectory() as folder:
+        write_phase_noise(folder, {"3_1400": (0.67, 264, 8, 3, 2.2e9)}, {"3_1400": (5e-9, -2e9, 0.04)})
+        values = figures(run_script("phase_noise.py", folder))
+    close(values["bias_3_1400"], -130.969, 0.02)
+    close(values["bias_max_dbc"], -130.969, 0.02)
+    close(values["worst_code"], 3, 0)
+    close(values["worst_leeson"], -122.573, 0.05)
+    close(values["worst_bias"], -130.969, 0.02)
+    close(values["worst_ki_mhz_per_ma"], -2.0, 0.002)
+    close(values["worst_gm_ms"], 40.0, 0.01)
+    close(values["worst_vn_nv"], 5.0, 1e-6)
+    close(values["pn_1mhz_dbc"], power_sum(-122.573, -130.969), 0.05)
+
+
+def test_bias_line_adds_to_leeson():
+    # Equal terms add 3.01 dB; the bias term makes the second point the worst.
+    density = math.sqrt(2 * 10 ** (leeson(0.67, 264, 8, 3, 2.2e9) / 10)) * 1e6 / (2e9 * 0.04)
+    louder = (density * 2, 1.5e9, 0.04)
+    close(bias_line(density, 2e9, 0.04), -122.573, 0.001)
+    with tempfile.TemporaryDirectory() as folder:
+        write_phase_noise(folder, {"7_1400": (0.67, 264, 8, 3, 2.2e9), "1_200": (0.67, 264, 8, 3, 2.2e9)},
+                          {"7_1400": (density, 2e9, 0.04), "1_200": louder})
+        values = figures(run_script("phase_noise.py", folder))
+    close(values["pn_7_1400"], -122.573 + 10 * math.log10(2), 0.05)
+    close(values["pn_1_200"], power_sum(-122.573, bias_line(*louder)), 0.05)
+    close(values["pn_1mhz_dbc"], values["pn_1_200"], 1e-9)
+    close(values["worst_code"], 1, 0)
+    close(values["worst_ki_mhz_per_ma"], 1.5, 0.002)
+
+
+def test_phase_noise_missing_bias_record_fails():
+    for name in ("pn_5_1400_bias.txt", "pn_2_200_step.txt"):
+        with tempfile.TemporaryDirectory() as folder:
+            write_phase_noise(folder, {})
+            os.remove(os.path.join(folder, name))
+            assert_fails(run_script("phase_noise.py", folder))
+
+
+def test_phase_noise_step_without_gate_move_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        write_phase_noise(folder, {})
+        path = os.path.join(folder, "pn_6_1400_step.txt")
+        column = open(path).readline().split().index("bias_tail")
+
+        def hold(line):
+            fields = line.split()
+            fields[column] = "7.3e-01"
+            return " ".join(fields)
+
+        for index in range(1, len(open(path).read().splitlines())):
+            edit_line(path, index, hold)
+        assert_fails(run_script("phase_noise.py", folder))
+
+
 def test_phase_noise_missing_code_fails():
     for name in ("pn_4_1400_tran.txt", "pn_3_200_ac.txt", "pn_6_200_noise.txt"):
         with tempfile.TemporaryDirectory() as folder:
@@ -483,7 +614,8 @@ def test_pushing_one_record_fails():
 
 # top
 
-def write_top(folder, stop=360e-9, clock_stop=230e-9, fall=200e-9, ratio=16, extra_fall=False):
+def write_top(folder, stop=460e-9, clock_stop=330e-9, fall=300e-9, ratio=16, extra_fall=False, toggle=150e-9,
+              iq_events=None):
     time = uneven_time(stop, 10e-12, 20)
     vco = 2.4e9
     wave = 0.4 * np.sin(2 * np.pi * vco * time)
@@ -492,10 +624,12 @@ def write_top(folder, stop=360e-9, clock_stop=230e-9, fall=200e-9, ratio=16, ext
     if extra_fall:
         events += [(fall + 160e-9, 1), (fall + 170e-9, 0)]
     enable = logic(time, [(0.0, 1)] + events, 1.8)
-    current = 8e-3 + 4e-3 * np.sin(2 * np.pi * vco / ratio * time + 1.0)
+    iq_enable = logic(time, iq_events if iq_events is not None else [(0.0, 0), (toggle, 1)], 1.8)
+    current = 8e-3 + 1e-3 * (time > toggle + 10e-9) + 4e-3 * np.sin(2 * np.pi * vco / ratio * time + 1.0)
     write_table(folder, "top.txt", {
-        "time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave, "clk_div": clock,
-        "en": enable, "vdd": 1.8 + 0 * time, "i_supply": current,
+        "time": time, "tank_p": 1.8 + wave, "tank_n": 1.8 - wave, "lo_p": 0.95 + 0.8 * wave,
+        "lo_n": 0.95 - 0.8 * wave, "clk_div": clock, "en": enable, "iq_en": iq_enable,
+        "vdd": 1.8 + 0 * time, "i_supply": current,
     })
 
 
@@ -505,7 +639,9 @@ def test_top_known_answer():
         values = figures(run_script("top.py", folder))
     close(values["f_vco_ghz"], 2.4, 1e-5)
     close(values["div_ratio"], 16.0, 1e-3)
-    close(values["power_mw"], 14.4, 0.01)
+    close(values["power_mw"], 16.2, 0.01)
+    close(values["power_direct_mw"], 14.4, 0.01)
+    close(values["lo_common_mode_v"], 0.95, 1e-3)
     close(values["div_edges_en_low"], 0, 0)
 
 
@@ -513,7 +649,7 @@ def test_top_clock_running_with_en_low():
     with tempfile.TemporaryDirectory() as folder:
         write_top(folder, clock_stop=1.0, ratio=15)
         values = figures(run_script("top.py", folder))
-    expected = len(clock_rising_times(2.4e9 / 15, 0.4, 250e-9, 360e-9))
+    expected = len(clock_rising_times(2.4e9 / 15, 0.4, 350e-9, 460e-9))
     assert expected > 10
     close(values["div_edges_en_low"], expected, 0)
     close(values["div_ratio"], 15.0, 1e-3)
@@ -521,11 +657,18 @@ def test_top_clock_running_with_en_low():
 
 def test_top_short_record_and_second_fall_fail():
     with tempfile.TemporaryDirectory() as folder:
-        write_top(folder, stop=320e-9)
+        write_top(folder, stop=420e-9)
         assert_fails(run_script("top.py", folder))
     with tempfile.TemporaryDirectory() as folder:
         write_top(folder, extra_fall=True, stop=500e-9)
         assert_fails(run_script("top.py", folder))
+
+
+def test_top_iq_enable_must_rise_once_while_en_is_high():
+    for events in ([(0.0, 0)], [(0.0, 0), (150e-9, 1), (200e-9, 0)], [(0.0, 0), (280e-9, 1)], [(0.0, 1)]):
+        with tempfile.TemporaryDirectory() as folder:
+            write_top(folder, iq_events=events)
+            assert_fails(run_script("top.py", folder))
 
 
 # selftest

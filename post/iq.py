@@ -1,0 +1,182 @@
+# Quadrature LO figures
+
+import math
+import sys
+
+import numpy as np
+
+import measure
+
+COLUMNS = ("time", "lo_p", "lo_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n", "iq_en", "i_off")
+BLOCK_COLUMNS = ("time", "lo_p", "lo_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n", "i_supply")
+BAND_END_FILES = ("iq_0_200.txt", "iq_7_1400.txt")
+BAND_END_WINDOW = (30e-9, 52e-9)
+BLOCK_WINDOW = (5e-9, 25e-9)
+TOGGLE_BEFORE = 20e-9
+TOGGLE_SETTLE = 20e-9
+TOGGLE_AFTER = 25e-9
+MIN_CYCLES = 20
+
+
+def image_rejection_db(phase_error_deg, gain_ratio):
+    """Image rejection of a receiver with the given LO phase error and I/Q gain ratio."""
+    cosine = math.cos(math.radians(phase_error_deg))
+    wanted = 1 + 2 * gain_ratio * cosine + gain_ratio ** 2
+    image = 1 - 2 * gain_ratio * cosine + gain_ratio ** 2
+    if image <= 0 or wanted <= 0:
+        raise measure.MeasureError("image rejection: one sideband vanishes exactly, check the input")
+    return 10 * math.log10(wanted / image)
+
+
+def quadrature(time, in_phase, quad, start, stop, what):
+    """Measure the lag of quad behind in_phase and both swings over whole cycles."""
+    lags = []
+    for rising in (True, False):
+        edges_i, _ = measure.crossings(time, in_phase, 0.0, rising)
+        edges_q, _ = measure.crossings(time, quad, 0.0, rising)
+        edges_i = edges_i[(edges_i >= start) & (edges_i <= stop)]
+        edges_q = edges_q[(edges_q >= start) & (edges_q <= stop)]
+        if len(edges_i) < MIN_CYCLES + 1:
+            raise measure.MeasureError(
+                f"{what}: {len(edges_i)} I edges in {start*1e9:.1f}..{stop*1e9:.1f} ns, needs {MIN_CYCLES + 1}")
+        period = (edges_i[-1] - edges_i[0]) / (len(edges_i) - 1)
+
+        # pair each I edge with the next Q edge of the same sense
+        later = np.searchsorted(edges_q, edges_i)
+        keep = later < len(edges_q)
+        if np.count_nonzero(keep) < MIN_CYCLES:
+            raise measure.MeasureError(f"{what}: too few Q edges after the I edges")
+        delays = edges_q[later[keep]] - edges_i[keep]
+        lags.append(float(np.mean(delays)) / period * 360.0)
+
+    # average the rising and falling lags, which holds the fundamental's phase
+    lag = 0.5 * (lags[0] + lags[1])
+    swing_i = measure.peak_to_peak(time, in_phase, start, stop)
+    swing_q = measure.peak_to_peak(time, quad, start, stop)
+    return lag, swing_i, swing_q, period
+
+
+def divide_ratio(time, lo, in_phase, start, stop, what):
+    """VCO cycles per I cycle between the first and last rising I edge in the window."""
+    edges_i, _ = measure.rising_in_window(time, in_phase, 0.0, start, stop)
+    edges_lo, _ = measure.rising_in_window(time, lo, 0.0, start - 2e-9, stop + 2e-9)
+    if len(edges_i) < 2 or len(edges_lo) < 4:
+        raise measure.MeasureError(f"{what}: too few edges for the division ratio")
+    if edges_i[0] < edges_lo[0] or edges_i[-1] > edges_lo[-1]:
+        raise measure.MeasureError(f"{what}: LO edges do not span the I edges")
+    count = np.arange(len(edges_lo), dtype=float)
+    cycles = np.interp(edges_i[-1], edges_lo, count) - np.interp(edges_i[0], edges_lo, count)
+    return cycles / (len(edges_i) - 1)
+
+
+def point_figures(table, start, stop, what):
+    time = table["time"]
+    lo = table["lo_p"] - table["lo_n"]
+    in_phase = table["lo_i_p"] - table["lo_i_n"]
+    quad = table["lo_q_p"] - table["lo_q_n"]
+    lag, swing_i, swing_q, _ = quadrature(time, in_phase, quad, start, stop, what)
+    ratio = divide_ratio(time, lo, in_phase, start, stop, what)
+    error = (lag - 90.0 + 180.0) % 360.0 - 180.0
+    irr = image_rejection_db(error, swing_q / swing_i)
+    leads = 1 if lag > 180.0 else 0
+    measure.progress(
+        f"iq: {what}: Q lags I by {lag:.3f} deg, swing I {swing_i:.3f} V, Q {swing_q:.3f} V, "
+        f"ratio {ratio:.6f}, IRR {irr:.1f} dB")
+    return {
+        "phase_error": abs(error),
+        "irr": irr,
+        "swing": min(swing_i, swing_q),
+        "div_error": abs(ratio - 2.0),
+        "leads": leads,
+    }
+
+
+def toggle_figures(table):
+    """Frequency step and quadrature after iq_en rises, and the off-state current before."""
+    time = table["time"]
+    enable = table["iq_en"]
+    level = 0.5 * float(np.max(enable))
+    if enable[0] >= level:
+        raise measure.MeasureError("iq_toggle: iq_en must start low")
+    rises, _ = measure.crossings(time, enable, level)
+    falls, _ = measure.crossings(time, enable, level, rising=False)
+    if len(rises) != 1 or len(falls):
+        raise measure.MeasureError(f"iq_toggle: iq_en must rise once, found {len(rises)} rises, {len(falls)} falls")
+    toggle = rises[0]
+    after_start = toggle + TOGGLE_SETTLE
+    after_stop = after_start + TOGGLE_AFTER
+    if time[-1] < after_stop:
+        raise measure.MeasureError(
+            f"iq_toggle: record ends {(time[-1] - toggle)*1e9:.1f} ns after iq_en rises, "
+            f"needs {(TOGGLE_SETTLE + TOGGLE_AFTER)*1e9:.0f} ns")
+    before_start = toggle - TOGGLE_BEFORE
+    if before_start < time[0]:
+        raise measure.MeasureError("iq_toggle: iq_en rises too early")
+
+    # VCO frequency on both sides of the edge
+    lo = table["lo_p"] - table["lo_n"]
+    before = measure.frequency(time, lo, before_start, toggle, what="iq_toggle LO before")
+    after = measure.frequency(time, lo, after_start, after_stop, what="iq_toggle LO after")
+
+    # direct LO swing on both sides of the edge
+    swing_before = measure.peak_to_peak(time, lo, before_start, toggle)
+    swing_after = measure.peak_to_peak(time, lo, after_start, after_stop)
+
+    # leakage of the generator held off
+    off_current = measure.time_average(time, table["i_off"], before_start, toggle)
+    measure.progress(
+        f"iq: toggle: VCO {before/1e9:.6f} GHz before, {after/1e9:.6f} GHz after, "
+        f"off current {off_current*1e6:.4f} uA")
+
+    figures = point_figures(table, after_start, after_stop, "code 3 after iq_en rises")
+    figures["pulling"] = abs(after - before)
+    figures["off_current"] = off_current
+    figures["direct_swing_step"] = swing_after - swing_before
+    figures["lo_cm"] = measure.time_average(time, 0.5 * (table["lo_p"] + table["lo_n"]), after_start, after_stop)
+    return figures
+
+
+def run(folder):
+    measure.progress(f"iq: measuring {folder}")
+    points = []
+    for name in BAND_END_FILES:
+        table = measure.read_table(folder, name, COLUMNS)
+        points.append(point_figures(table, *BAND_END_WINDOW, name))
+    toggle = toggle_figures(measure.read_table(folder, "iq_toggle.txt", COLUMNS))
+    points.append(toggle)
+
+    if toggle["off_current"] < -1e-9:
+        raise measure.MeasureError(f"iq: off current {toggle['off_current']*1e6:.3f} uA flows into the supply")
+    return [
+        ("phase_error_deg", max(point["phase_error"] for point in points)),
+        ("irr_db", min(point["irr"] for point in points)),
+        ("swing_vpp", min(point["swing"] for point in points)),
+        ("div_error", max(point["div_error"] for point in points)),
+        ("order_errors", sum(point["leads"] for point in points)),
+        ("pulling_mhz", toggle["pulling"] / 1e6),
+        ("off_current_ua", toggle["off_current"] * 1e6),
+        ("direct_swing_step_mv", toggle["direct_swing_step"] * 1e3),
+    ]
+
+
+def run_block(folder):
+    measure.progress(f"iq block: measuring {folder}")
+    table = measure.read_table(folder, "iq_block.txt", BLOCK_COLUMNS)
+    figures = point_figures(table, *BLOCK_WINDOW, "iq_block.txt")
+    current = measure.time_average(table["time"], table["i_supply"], *BLOCK_WINDOW)
+    return [
+        ("phase_error_deg", figures["phase_error"]),
+        ("irr_db", figures["irr"]),
+        ("swing_vpp", figures["swing"]),
+        ("div_error", figures["div_error"]),
+        ("order_errors", figures["leads"]),
+        ("current_ma", current * 1e3),
+    ]
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "block":
+        del sys.argv[1]
+        measure.main(run_block)
+    else:
+        measure.main(run)

@@ -75,3 +75,15 @@ Every other row is met at every crossing. The smallest margins are coverage_high
 An earlier run of 2026-12-25 on the schematic of every block, with the coil at 2.01 nH and k = 0.8, found the upper-mode loop gain at 0.622 at ss_passive_low against at most 0.6. The coil coupling was raised to 0.85 for it (see doc/design_notes.md), and the run above gives 0.449 there.
 
 One figure that no row holds moves at a crossing. In prescaler_op at ff_hot_lv, with the prescaler input static, clk_div does not stay at the rail: static_clk_div_pp_mv is 229 mV between 200 and 300 ns, against 0.005 mV or less at the other three crossings. The second TSPC stage is dynamic, and its output node leaks while the clock is still. The record ends before clk_div reaches half the supply, and top counts no clk_div edge after en falls at any crossing. A slow leak can give at most one edge after the clock stops, so a dead band still reads far outside the 640 to 1440 window of the pass rules. A longer idle time was not simulated.
+
+## vtune railed
+
+A charge pump that rails holds vtune at 0 V or at vdd, outside the 0.2 to 1.4 V of the tuning range. The `vtune_rail` bench runs the macro at codes 0 and 7 with vtune at each rail and prints the largest voltage across the varactor, pair and bank-switch oxides over 30 to 50 ns. It has no row, so `signoff run` does not run it. It was run at ff_hot with `signoff sim signoff/rubvco.toml vtune_rail --corner ff_hot` and at the two crossings at 1.98 V with `signoff sim signoff/crossings/rubvco_crossings.toml vtune_rail --corner ff_passive_high,ss_cold_hv`, on 2026-12-25 (extracted core and bank, other blocks schematic).
+
+| Corner | Varactor, vtune 0 V | Varactor, vtune = vdd | Pair, either rail | Bank switch, either rail |
+|---|---|---|---|---|
+| ff_hot (1.98 V, 85 C) | 0.61 V | 2.39 V | 1.25 V | 1.91 V |
+| ff_passive_high (1.98 V, 85 C) | 0.51 V | 2.35 V | 1.14 V | 1.93 V |
+| ss_cold_hv (1.98 V, -40 C) | 0.64 V | 2.38 V | 1.26 V | 1.93 V |
+
+The varactor gates sit on the secondary, whose centre tap is vtune, and the well is on vss, so the varactor oxide carries vtune plus the secondary peak (about 0.41 V). With vtune at vdd it reaches 2.39 V, above the 2.0 V that the sign-off holds for every oxide. With vtune at 0 V every oxide stays under 2.0 V. The datasheet therefore gives vtune an absolute maximum of 1.55 V, which keeps the varactor oxide under 2.0 V with the largest secondary peak seen here and 40 mV to spare. The loop filter or the charge pump must clamp vtune at that level.

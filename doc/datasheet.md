@@ -155,6 +155,8 @@ pass rises with done when all four rules hold on a long-gate run:
 | count 7 <= limit_low | the lowest band reaches the bottom of the range |
 | every count in 640 to 1440 (1.6 to 3.6 GHz) | a dead band (count 0) or a band in the upper tank mode cannot pass |
 
+The first three rules are the specification's. The window is the project's own rule beyond them. A count can read one higher or lower from test to test, depending on where the first clk_div edge falls against the gate, so a count within one of a limit or a window edge can read either side of it. Leave one count (2.5 MHz) of margin on each limit.
+
 pass stays low on a short-gate run, because one count is then more than a band step, and it clears when test_mode falls or rst_n is asserted. short_gate is latched when the test starts. In normal mode (test_mode low) band[2:0] follows band_in[2:0], and scan_valid, done and pass are low. The sequence timing and every logic case are in doc/selftest_logic.md.
 
 At tt the model gives long-gate counts of 1070, 1040, 1008, 982, 955, 933, 910 and 891 for codes 0 to 7 at vtune 0.8 V (logic bench, 2026-12-25). Set limit_high and limit_low from the band union that your PLL needs at the test's vtune.

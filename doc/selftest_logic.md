@@ -41,6 +41,10 @@ pass is judged only on a long-gate test (short_latched low). It needs all of the
 
 The window is 1.6 to 3.6 GHz with the long gate and does not depend on the limits, so a dead band (count 0) or a band in the upper mode (count near 3360 at 8.4 GHz) cannot pass however wide you set the limits. With the strict fall rule in place, the window decides only at codes 0 and 7.
 
+The specification names the first three rules. The window is the project's own rule, added beyond them, and a part that meets the specification's three can still fail on it only with a count outside 1.6 to 3.6 GHz.
+
+A count is the number of retimed clk_div rising edges inside a gate, so the same frequency can read one count apart from one test to the next, depending on where the first edge falls against the gate. A count within one of limit_high, limit_low or a window edge can therefore read either side of it. Leave at least one count (2.5 MHz) between a limit and the frequency that your PLL needs.
+
 Each count is judged at take_count, on the edge that loads it into the scan register. The logic keeps the previous count and one flag that stays high as long as every count so far has met its rules (rules_met). pass is set from that flag together with done, so pass rises on the same ref_clk edge as done and holds until test_mode falls. With the short gate, pass stays low while done and the scan words behave as usual. Reset clears pass at once. The limits are read only at take_count of codes 0 and 7, but you should hold them static for the whole test.
 
 ## Co-simulation
