@@ -4,8 +4,8 @@ rubvco whole macro at mid band with the self-test logic
 .include logic_harness.spice
 .param vdd=1.8 vtune_mv=800 code=3 band_code=3 test_mode=0 short_gate=0 test_start=60n
 
-* core enable, high from the start and low from 250 ns
-Ven en_src 0 pwl(0 {vdd} 250n {vdd} 250.05n 0)
+* core enable, high from the start and low from 180 ns
+Ven en_src 0 pwl(0 {vdd} 180n {vdd} 180.05n 0)
 Ren en_src en 1k
 Ikick xdut.tank_n xdut.tank_p pulse(0 1m 0.5n 20p 20p 100p 1)
 
@@ -16,11 +16,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* direct LO until 150 ns, then the quadrature LO as well
+* direct LO until 80 ns, then the quadrature LO as well
 alterparam iq_on=0
-alterparam iq_toggle=150n
+alterparam iq_toggle=80n
 reset
-tran 5p 420n
+tran 5p 332n
 let tank_p = v(xdut.tank_p)
 let tank_n = v(xdut.tank_n)
 let clk_div = v(clk_div)
