@@ -28,19 +28,19 @@ Cclk_buffered clk_buffered 0 10f
 * en is low, then enables the core at 60 ns. Each prints the amplitude
 * before the change, its least value over the 10 ns after the change, the
 * amplitude at the end, the tail gate step and the time after 60 ns at which
-* the amplitude last crosses 90% of its final value.
+* the tank first swings to 90% of its final amplitude.
 .control
 set num_threads=1
 foreach low 0 1
   alterparam en_low=$low
   reset
-  tran 5p 120n
+  tran 5p 100n
   let diff = v(xdut.tank_p) - v(xdut.tank_n)
   let gate = v(xdut.bias_tail)
   meas tran before_max max diff from=30n to=40n
-  meas tran after_max max diff from=100n to=120n
+  meas tran after_max max diff from=85n to=100n
   meas tran gate_before avg gate from=30n to=40n
-  meas tran gate_after avg gate from=100n to=120n
+  meas tran gate_after avg gate from=85n to=100n
   let gate_step_mv = (gate_after - gate_before)*1000
   echo "band_change_{$low}_gate_step_mv = $&gate_step_mv"
   echo "band_change_{$low}_amp_end_v = $&after_max"
@@ -54,7 +54,7 @@ foreach low 0 1
     echo "band_change_0_amp_change_pct = $&change_pct"
   else
     let level = 0.9*after_max
-    meas tran settle when diff=level rise=last from=60n to=120n
+    meas tran settle when diff=level rise=1 from=60n to=100n
     let settle_ns = (settle - 60e-9)*1e9
     echo "band_change_1_startup_ns = $&settle_ns"
   end

@@ -6,7 +6,10 @@ part in it. They worked concrete cases through the plan by hand with the
 kit's model parameters and ran no circuit simulation. A second reading of the
 plan and the specification added one more case (row 10), and a reading of
 the first circuit and of the plan for the drawn core, the model and the
-logic added rows 11 to 17. The table below
+logic added rows 11 to 17. A reading of the first release (layout
+scripts, extracted and merged netlists, the model and the CI records)
+added rows 18 to 28, and a reading of the plan for the quadrature mode
+added rows 29 and 30. The table below
 keeps every fault that was shown, its fix, and the bench or test that now
 covers it. Figures named in the last column come from the schematic unless
 the row says otherwise.
@@ -209,6 +212,132 @@ the row says otherwise.
        one-count step between codes 3 and 4 with pass 1.
      - ``logic`` bench, and the planted fault
        tests/faults/nonstrict_fall.patch, caught by ``logic_bench``.
+
+   * - 18
+     - Each metal-1 drain strip of the core's steering switch carried
+       1.125 mA at codes 6 and 7 through two via1 cuts, about 1.9 times the
+       kit's limit at 90 C (0.29 mA a cut, 2.8 mA/um of metal 1). A
+       capacitance-only extraction cannot show it.
+     - high
+     - Every strip on the tail-current path is tapped at both ends with
+       enough via1 cuts and strapped in metal 2, the steering switches have
+       16 fingers, and the common verticals are wider. A script reads the
+       drawn GDS and prints each strip and via array against its limit at
+       the 4.5 mA of code 7.
+     - ``current_density`` bench (layout/current_density.py and
+       tests/test_current_density.py), row ``core_current_density``.
+   * - 19
+     - The primary was not symmetric: the MIM's bottom plate hung on
+       tank_n only (18.5 fF to ground against 9.0 fF), the two risers used
+       different metals and the pair was drawn ABAB.
+     - medium
+     - The primary MIM is two halves connected anti-parallel, both risers
+       use the same metals, and the pair is drawn ABBA with end dummies.
+     - ``symmetry`` bench on the extracted core and bank, rows
+       ``symmetry_primary`` and ``symmetry_secondary``.
+   * - 20
+     - The varactor loss depended on how the netlist grouped fingers (the
+       kit's pfet has a fixed body resistance an instance), the well
+       resistance of the drawn geometry was modelled nowhere, and the
+       bank's own sign-off judged a different netlist from the macro's.
+     - medium
+     - The project's extraction adds a well resistance from the drawn
+       geometry and the kit's n-well sheet resistance, ``bank_ac`` reads
+       the netlist that the macro simulates, and the macro is signed off on
+       the lower Q.
+     - ``bank_ac`` in signoff/rubvco_bank.toml on the merged bank.
+   * - 21
+     - The finger merge gave a shorted dummy Magic's whole common diffusion
+       on top of the shares already given to its neighbours, about 45 fF
+       that does not exist on the tail's common node.
+     - medium
+     - Where drain and source are one net, the merge keeps only the
+       diffusion not already shared out on that node.
+     - tests/test_merge_fingers.py (a shorted dummy between two fingers).
+   * - 22
+     - The power row counted the bench's LO load: the mixer quad's drains
+       sat on vdd and its gates followed the LO common mode, 3.27 mA at
+       ff_hot, and at ss_cold the quad never switched.
+     - medium
+     - The quad is AC-coupled through the kit's MIM, its gates are biased
+       at the switching point by a replica, and its drains and sources sit
+       on the mixer's own sources. Power is held at 22 mW at every corner
+       in both LO modes, at code 3 and at code 7.
+     - ``top`` and ``supply``, rows ``power_corners``,
+       ``power_direct_corners``, ``power_code7_corners`` and
+       ``power_code7_direct_corners``. ``make crossings`` for the crossing
+       corners (doc/crossings.md).
+   * - 23
+     - The bias-line noise was left out of the phase-noise estimate. About
+       9.9 nV/rtHz on the tail gate at 1 MHz, with a current-to-frequency
+       gain near 1.5 MHz/mA, is about -125 dBc/Hz alone.
+     - medium
+     - ``phase_noise`` adds the bias-line term (.noise of the bias block at
+       the tail gate, times the frequency sensitivity to tail current at
+       each point, as narrowband FM), the locked rows read the sum, and the
+       bias filter's corner moves well below 1 MHz. The model's pn_1mhz
+       adds the same term.
+     - ``phase_noise`` prints the Leeson term, the bias term and their sum.
+   * - 24
+     - The model's supply and temperature terms were unchecked: only the
+       core carried slopes, no bench compared the model away from a
+       corner's own conditions, and no row held the model's amplitude.
+     - medium
+     - Every block is characterised at a supply step and a temperature
+       step, and the model is compared with the transistors at 1.62 V,
+       1.98 V and a second temperature.
+     - ``model`` bench, rows ``model_away_from_corner`` and
+       ``model_amplitude_agreement``. Model tests with unequal, lossy
+       tanks and non-zero slopes.
+   * - 25
+     - The upper-mode kick ran at 7.5 GHz for 2 ns while the upper-mode
+       peaks lie at 7.96 to 9.46 GHz, so it could not fail.
+     - low
+     - Each upper-mode case is kicked for 3 ns at the peak that an AC run
+       of the same point with the core biased finds, with the current that
+       holds the primary at the wanted mode's amplitude there.
+     - ``sweep`` upper-mode cases (row ``tank_mode``).
+   * - 26
+     - No absolute maximum was given for vtune. A charge pump railed at vdd
+       puts about 2.5 V across the varactor oxide.
+     - low
+     - The oxide voltages with vtune at 0 V and at vdd are simulated at
+       ff_hot and at the fast crossings, and the datasheet gives an
+       absolute-maximum table.
+     - ``vtune_rail`` bench, doc/crossings.md.
+   * - 27
+     - The flow ignored antenna and electrical violations, the datasheet's
+       logic counts were stale, and the 640 to 1440 window and the
+       one-count reading were not stated.
+     - low
+     - The flow prints slew, capacitance, fanout and antenna violations as
+       figures, held at 0. The datasheet's counts come from the logic run
+       it names. The datasheet and doc/selftest_logic.md state the window
+       as the project's rule and the one-count reading.
+     - ``flow`` rows ``flow_electrical`` and ``flow_antenna``; datasheet.
+   * - 28
+     - Each bank switch held more drain on its c side than on its a side
+       (11.72 um2 against 10.56 um2).
+     - low
+     - Each switch is drawn as two mirrored halves or with end dummies.
+     - ``symmetry`` bench, sec_p against sec_n.
+   * - 29
+     - The quadrature mode could pass 22 mW at the fast corner: 8.74 mA
+       plus 2.5 mA at 1.98 V is 22.4 mW at code 7.
+     - medium
+     - The quadrature generator is held to 2.0 mA at tt, and power is held
+       at every corner in both modes at code 7.
+     - ``supply`` rows ``power_code7_corners`` and
+       ``power_code7_direct_corners``.
+   * - 30
+     - A 20% wider bank LSB with the same varactor leaves 1.12 LSB steps of
+       overlap at high MIM, against 1.5, and one third more varactor costs
+       amplitude (0.587 V at ss_cold, code 7).
+     - medium
+     - The LSB and the varactor are sized together for at least 1.5 steps
+       of overlap at every corner, and the attempts at more margin are
+       recorded in doc/design_notes.md.
+     - ``sweep`` figure ``overlap_steps`` at every corner.
 
 Cases worked through and found sound by the reviewers (power, switch
 on-resistance against tank Q, band overlap, buffer swing, phase noise by the

@@ -68,7 +68,16 @@ The run started at 05:22 UTC and simulated the project's extraction of the drawn
 | bank_off_bias | at least 0.6 | V | 0.981, met | 0.803, met | 0.799, met | 0.984, met |
 | prescaler_headroom | at least 50 | mV | 230.4, met | 108.6, met | 72.32, met | 67.32, met |
 
-One row is missed. power is 22.47 mW at ff_passive_high against 22 mW. The specification states power at tt only, so the row gates nothing at sign-off, but the macro draws more than the specified power at the fast, hot, high-supply crossing because every sink follows the bench reference through a mirror that is stronger at ff. It is listed in signoff/pending.
+The table above is the run of the first release, whose power row read 22.47 mW at ff_passive_high against 22 mW. That figure held the bench's mixer quad, whose drains sat on vdd and whose gates followed the LO common mode. The quad is now AC-coupled with its own gate bias and its drains and sources on the mixer's own sources, so the supply carries the macro alone. `top` and `supply` were run again at ff_passive_high with `signoff sim signoff/crossings/rubvco_crossings.toml top supply --corner ff_passive_high --samples 0` on 2026-12-25 (extracted core and bank, other blocks schematic, the quadrature generator included).
+
+| Figure at ff_passive_high | Value | Limit |
+|---|---|---|
+| power, code 3, quadrature LO on (top.power_mw) | 18.51 mW | at most 22 mW |
+| power, code 3, direct LO alone (top.power_direct_mw) | 15.19 mW | at most 22 mW |
+| power, code 7, quadrature LO on (supply.power_code7_iq1_mw) | 20.43 mW | at most 22 mW |
+| power, code 7, direct LO alone (supply.power_code7_iq0_mw) | 17.12 mW | at most 22 mW |
+
+Every power row is met there. The other three crossings were not rerun for power.
 
 Every other row is met at every crossing. The smallest margins are coverage_high at ff_passive_high (2.628 GHz against at least 2.60 GHz), oxide_max at ff_passive_high (1.940 V against 2.0 V) and prescaler_headroom at ff_passive_high (67.3 mV against 50 mV). Mismatch and selftest were not run at the crossings.
 
