@@ -35,7 +35,10 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 | vtune | analog in | 0.2 to 1.4 V from the loop filter, to the secondary centre tap; frequency falls as vtune rises |
 | en | in | core enable, active high |
 | band_in[2:0] | in | band code in normal mode; a set bit adds capacitance, so code 0 is the highest band |
-| lo_p, lo_n | out | buffered differential LO, at least 0.6 V peak to peak into a mixer switching quad |
+| lo_p, lo_n | out | buffered differential LO, at least 0.6 V peak to peak into a mixer switching quad, the same in both LO modes |
+| iq_en | in | quadrature LO enable, active high |
+| lo_i_p, lo_i_n | out | in-phase LO at f/2, at least 0.6 V peak to peak into a mixer switching quad while iq_en is high |
+| lo_q_p, lo_q_n | out | quadrature LO at f/2, 90 degrees behind lo_i, into its own mixer switching quad |
 | clk_div | out | VCO frequency over 16, CMOS |
 | ref_clk | in | 40 MHz tester reference |
 | rst_n | in | logic reset, active low |
@@ -54,9 +57,20 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 | Temperature | -40 to 85 C |
 | Tuning voltage | 0.2 to 1.4 V |
 | Reference current | 100 uA |
-| LO load | mixer switching quad of four nfet_01v8 (W = 10 um, L = 0.15 um) and 50 fF a side |
+| LO load, each of lo, lo_i and lo_q | mixer switching quad of four nfet_01v8 (W = 10 um, L = 0.15 um), AC-coupled through 15 x 15 um MIMs with its gates biased at their switching point, and 50 fF a side |
 | clk_div load | one sky130_fd_sc_hd__clkbuf_2 and 10 fF |
 | ref_clk | 40 MHz |
+
+## Absolute maximum ratings
+
+Outside these limits a gate oxide can carry more than 2.0 V. They are not operating conditions.
+
+| Quantity | Limit | Reason |
+|---|---|---|
+| Supply | 1.98 V | the highest supply simulated, where the largest oxide voltage in normal operation is 1.94 V (ff_passive_high, doc/crossings.md) against the 2.0 V held for every oxide |
+| vtune | 0 to 1.55 V | with vtune at vdd (1.98 V) the varactor oxide reaches 2.39 V at ff_hot (`vtune_rail` bench, doc/crossings.md) |
+
+A charge pump that rails at vdd exceeds the vtune limit. Clamp the loop filter at 1.55 V, or keep the charge pump's output range inside it. With vtune at 0 V every oxide stays under 2.0 V.
 
 ## Results
 

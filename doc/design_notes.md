@@ -89,3 +89,5 @@ The model reads up to 0.56% above the transistor circuit at every corner (`model
 |---|---|---|
 | The test for a band list without 2.45 GHz got figures instead of a failure | Shifting codes 0 to 3 up left code 4 still spanning 2.39 to 2.55 GHz | The test shifts codes 0 to 4 up by 200 MHz and codes 5 to 7 down by 30 MHz, leaving a gap from 2.42 to 2.59 GHz |
 | The Leeson test read -122.20 dBc/Hz as the worst point | The code 7, 200 mV point (0.7 V at 2.4 GHz) was worse than the example point | That point now has 0.8 V, and its own value is checked against the formula |
+| `top` stopped with "record ends 149.9 ns after en falls, needs 150 ns" after the quadrature step was added | en falls at 180.05 ns, so a 330 ns record is 50 ps short of the 150 ns that the en-low count needs | The record is 332 ns |
+| The band-change bench read a start-up of 59.9 ns after en rose, at the very end of its record | `meas ... when diff=level rise=last` finds the last cycle in which the oscillating waveform crosses 90% of the final peak, not when the envelope first gets there | The bench takes the first rising crossing (`rise=1`), which for a growing envelope is the time to 90% of final amplitude |
