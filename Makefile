@@ -116,11 +116,24 @@ $(MERGED_DIR)/%.spice: $(LAYOUT_DIR)/%.gds $(NETLIST_DIR)/%.spice layout/merge_f
 	signoff extract signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@ --schematic $(NETLIST_DIR)/$*.spice
 
-# tests of the finger merge and the current density table
+# The bank's varactors also get the resistance of their drawn n-well, which
+# Magic does not extract and which the kit's model does not scale. Its
+# configuration names this netlist as its extraction, so the build empties
+# that entry to get Magic's.
+$(MERGED_DIR)/rubvco_bank.spice: $(LAYOUT_DIR)/rubvco_bank.gds $(NETLIST_DIR)/rubvco_bank.spice layout/merge_fingers.py layout/varactor_well.py
+	@mkdir -p $(MERGED_DIR)
+	signoff extract -D netlist= signoff/rubvco_bank.toml rubvco_bank
+	python3 layout/merge_fingers.py build/extracted/rubvco_bank.spice $(MERGED_DIR)/rubvco_bank.fingers.spice --schematic $(NETLIST_DIR)/rubvco_bank.spice
+	python3 layout/varactor_well.py $(MERGED_DIR)/rubvco_bank.fingers.spice $@ --gds $(LAYOUT_DIR)/rubvco_bank.gds
+
+# tests of the finger merge, the varactor well, the current density table
+# and the symmetry figures
 .PHONY: test-layout
-test-layout:
+test-layout: $(LAYOUT_DIR)/rubvco_bank.gds
 	python3 tests/test_merge_fingers.py
+	python3 tests/test_varactor_well.py
 	python3 tests/test_current_density.py
+	python3 tests/test_symmetry.py
 
 # crossing corners, outside CI
 

@@ -124,49 +124,56 @@ set pitch 15.5
 set bits {2 1 2 0 2 1 2}
 set pulldown_slice {0 2 1 4 2 0}
 array set line_y {g0 3.3 g1 4.1 g2 4.9 a0 5.7 a1 6.5 a2 7.3}
+set half_offset 2.75
+set ring_edge [expr {$half_offset + 2.375}]
 
 for {set i 0} {$i < 7} {incr i} {
     set xc [expr {$slice_x0 + $i * $pitch}]
     set bit [lindex $bits $i]
     place cp$i $mim [expr {$xc - 6.3}] 8.2 N w 12.2 l 12.2
     place cn$i $mim [expr {$xc - 6.3}] -20.8 upsidedown w 12.2 l 12.2
-    place ms$i $mos_nfet [expr {$xc - 4.675}] -3.05 N w 4 l 0.15 nf 16 viagl 100 viagr 100
 
-    # strap drains to a and sources to c
-    for {set finger 0} {$finger <= 16} {incr finger} {
-        set x [expr {$xc - 3.955 + 0.48 * $finger}]
-        if {$finger % 2} { set y1 0.265; set y2 1.765 } else { set y1 -1.765; set y2 -0.265 }
-        rect m1 [expr {$x - 0.015}] [expr {$y1 - 0.03}] [expr {$x + 0.245}] [expr {$y2 + 0.03}]
-        rect v1 [expr {$x - 0.015}] $y1 [expr {$x + 0.245}] $y2
+    # Draw the switch as two halves of 8 fingers, the right one turned
+    # over, each in its own ring. The left half has its outer strips on c
+    # and the right half on a, so a and c hold the same diffusion.
+    foreach half {0 1} side {-1 1} orient {N "rotate 180"} {
+        set centre [expr {$xc + $side * $half_offset}]
+        place ms${i}_$half $mos_nfet [expr {$centre - 2.755}] -3.05 $orient w 4 l 0.15 nf 8 viagl 100 viagr 100
+
+        # strap each strip to a or c
+        for {set strip 0} {$strip <= 8} {incr strip} {
+            set x [expr {$centre - 2.035 + 0.48 * $strip}]
+            if {($strip + $half) % 2} { set y1 0.265; set y2 1.765 } else { set y1 -1.765; set y2 -0.265 }
+            rect m1 [expr {$x - 0.015}] [expr {$y1 - 0.03}] [expr {$x + 0.245}] [expr {$y2 + 0.03}]
+            rect v1 [expr {$x - 0.015}] $y1 [expr {$x + 0.245}] $y2
+        }
+
+        # strap the gates of the half and take them to the bit line
+        both m1 [expr {$centre - 1.825}] 2.16 [expr {$centre + 1.825}] 2.39
+        set y $line_y(g$bit)
+        both m1 [expr {$centre - 0.15}] 2.16 [expr {$centre + 0.15}] [expr {$y + 0.4}]
+        bvia v1 [expr {$centre - 0.15}] [expr {$y + 0.05}] [expr {$centre + 0.15}] [expr {$y + 0.35}]
     }
-    both m2 [expr {$xc - 4.11}] 0.205 [expr {$xc + 4.11}] 1.825
-    bvia v2 [expr {$xc - 3.9}] 0.3 [expr {$xc + 3.9}] 1.73
+    rect m1 [expr {$xc - 0.4}] -0.25 [expr {$xc + 0.4}] 0.25
+    both m2 [expr {$xc - 4.95}] 0.205 [expr {$xc + 4.95}] 1.825
+    bvia v2 [expr {$xc - 4.7}] 0.3 [expr {$xc + 4.7}] 1.73
 
     # rise into the bottom plates
     both m3 [expr {$xc - 4.0}] 0.25 [expr {$xc + 4.0}] 8.3
     set y [expr {$line_y(a$bit) + 0.06}]
     bvia v2 [expr {$xc - 3.8}] $y [expr {$xc + 3.8}] [expr {$y + 0.28}]
 
-    # strap the gates to the bit line
-    rect m1 [expr {$xc - 3.265}] 2.16 [expr {$xc + 3.745}] 2.39
-    rect m1 [expr {$xc - 3.745}] -2.39 [expr {$xc + 3.265}] -2.16
-    set y $line_y(g$bit)
-    foreach x {-1.95 1.65} {
-        both m1 [expr {$xc + $x}] 2.16 [expr {$xc + $x + 0.3}] [expr {$y + 0.4}]
-        bvia v1 [expr {$xc + $x}] [expr {$y + 0.05}] [expr {$xc + $x + 0.3}] [expr {$y + 0.35}]
-    }
-
     # tie the top plates to metal 5
     bvia v4 [expr {$xc - 5.5}] 9.0 [expr {$xc + 5.5}] 20.0
 
     # join the switch rings
     if {$i < 6} {
-        rect m1 [expr {$xc + 4.295}] -0.25 [expr {$xc + $pitch - 4.295}] 0.25
+        rect m1 [expr {$xc + $ring_edge}] -0.25 [expr {$xc + $pitch - $ring_edge}] 0.25
     }
 }
-rect m1 78.76 -0.25 [expr {$slice_x0 - 4.295}] 0.25
+rect m1 78.76 -0.25 [expr {$slice_x0 - $ring_edge}] 0.25
 set xc_last [expr {$slice_x0 + 6 * $pitch}]
-rect m1 [expr {$xc_last + 4.295}] -0.25 225.7 0.25
+rect m1 [expr {$xc_last + $ring_edge}] -0.25 225.7 0.25
 
 # place the pull-downs
 for {set bit 0} {$bit < 3} {incr bit} {

@@ -485,10 +485,11 @@ rect via3 29.6 [expr {$b1+0.1}] 30.4 -3.1
 carries vdd_riser_via3 via3 29.4 $b1 30.6 -3.0 - all
 carries vdd_riser met3 29.3 -2.5 30.7 -1.0 y all
 
-# route en_b from the inverter output to the M4 gate loop
-rect m4 -7.05 $ys -6.45 -5.7
-rect m4 -7.05 -6.1 16.2 -5.7
-rect m4 15.75 -6.1 16.2 -2.0
+# Route en_b from the inverter output to the M4 gate loop, 1.3 um below
+# the tank_n band, which it would otherwise load more than tank_p.
+rect m4 -7.05 $ys -6.45 -6.6
+rect m4 -7.05 -7.0 16.2 -6.6
+rect m4 15.75 -7.0 16.2 -2.0
 
 # route the inputs from the right edge down to the gate loops, each below
 # the loops to its right, and en on to the inverter

@@ -6,14 +6,15 @@ import re
 import measure
 
 NODES = ("tank_p", "tank_n", "sec_p", "sec_n")
+CODES = (0, 7)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(r"symmetry_ff code (\d+) " + " ".join(rf"{node} ({NUMBER})" for node in NODES) + r"\s*")
 
 
 def mismatch_pct(first, second):
+    if first <= 0 or second <= 0:
+        raise measure.MeasureError(f"capacitances {first} and {second} fF are not both positive")
     mean = (first + second) / 2
-    if mean <= 0:
-        raise measure.MeasureError(f"capacitances {first} and {second} fF have no positive mean")
     return 100 * abs(first - second) / mean
 
 
@@ -31,8 +32,8 @@ def run(folder):
             if not match:
                 raise measure.MeasureError(f"run.log: cannot read '{line.strip()}'")
             points[int(match[1])] = dict(zip(NODES, (float(value) for value in match.groups()[1:])))
-    if not points:
-        raise measure.MeasureError("run.log: no symmetry_ff line")
+    if sorted(points) != list(CODES):
+        raise measure.MeasureError(f"run.log: codes {sorted(points)} read, {list(CODES)} wanted")
     measure.progress(f"symmetry: codes {sorted(points)} in {folder}")
 
     # take the worst code of each pair

@@ -28,7 +28,7 @@ def run(lines, write=True):
 
 def test_known_answer():
     # 98 and 102 fF differ by 4% of their mean, 990 and 1010 fF by 2%.
-    code, figures = run([line(0, 98, 102, 1010, 990)])
+    code, figures = run([line(0, 98, 102, 1010, 990), line(7, 100, 100, 1000, 1000)])
     assert code == 0
     assert abs(figures["tank_mismatch_pct"] - 4.0) < 1e-9, figures
     assert abs(figures["sec_mismatch_pct"] - 2.0) < 1e-9, figures
@@ -46,10 +46,13 @@ def test_worst_code_picked_in_both_orders():
 
 
 def test_missing_or_garbled_input_fails():
-    for lines, write in (([], True), ([line(0, 100, 101, 1000, 1001)], False),
-                         (["symmetry_ff code 0 tank_p 100 tank_n x sec_p 1 sec_n 1"], True),
-                         (["symmetry_ff code 0 tank_p 100 tank_n 101"], True),
-                         ([line(0, 0, 0, 1000, 1001)], True)):
+    good = line(7, 100, 101, 1000, 1001)
+    for lines, write in (([], True), ([line(0, 100, 101, 1000, 1001), good], False),
+                         ([line(0, 100, 101, 1000, 1001)], True),
+                         (["symmetry_ff code 0 tank_p 100 tank_n x sec_p 1 sec_n 1", good], True),
+                         (["symmetry_ff code 0 tank_p 100 tank_n 101", good], True),
+                         ([line(0, 0, 0, 1000, 1001), good], True),
+                         ([line(0, -5, 300, 1000, 1001), good], True)):
         code, figures = run(lines, write)
         assert code != 0 and not figures, (lines, write)
 
