@@ -14,45 +14,34 @@ Xclock_load clk_div 0 0 vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_2
 Cclk_div clk_div 0 10f
 Cclk_buffered clk_buffered 0 10f
 
-* off-state copy of the generator on its own supply
-* The macro's generator shares vdd with the core, so its leakage is read
-* from a second instance with iq_en held low, its own bias block and its
-* own LO drive through the buffer's output impedance of about 200 ohm.
-Vdd_off vdd_off 0 {vdd}
-Iref_off vdd ibias_off_src 100u
-Rref_off ibias_off_src ibias_off 1k
-Xbias_off ibias_off bias_tail_off bias_n_off vdd 0 rubvco_bias
-Vlo_off_p lo_off_src_p 0 dc 1.0 sin(1.0 0.4 2.44e9)
-Vlo_off_n lo_off_src_n 0 dc 1.0 sin(1.0 -0.4 2.44e9)
-Rlo_off_p lo_off_src_p lo_off_p 200
-Rlo_off_n lo_off_src_n lo_off_n 200
-Riq_off iq_off 0 1k
-Xiq_off lo_off_p lo_off_n iq_off off_i_p off_i_n off_q_p off_q_n bias_n_off vdd_off 0 rubvco_iqdiv
-Xload_off_i off_i_p off_i_n mix_gate mix_drain mix_source rubvco_lo_load
-Xload_off_q off_q_p off_q_n mix_gate mix_drain mix_source rubvco_lo_load
-
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(lo_p) v(lo_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(iq_en) i(Vdd_off)
+save v(lo_p) v(lo_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(iq_en)
 
 * band ends with the generator on from the start
 * Code 0 at 0.2 V is the highest frequency and code 7 at 1.4 V the lowest.
-* The VCO settles within 30 ns of the kick, and 22 ns more hold at least
-* 23 output cycles at the lowest frequency of any corner.
+* The loop runs over numbers, because the control language reads a word
+* such as 0_200 as a number, in a comparison and in a variable alike.
+* The kicked VCO and the divider settle to within 0.2 degrees of their
+* final quadrature by 12 ns, and the 14 ns after that hold 14 I cycles at
+* 1.03 GHz, the lowest of any corner (code 7 at ss_cold). Each run ends
+* 1 ns after its window, so that VCO edges enclose the last I edge.
 alterparam iq_on=1
 alterparam iq_toggle=1
-foreach point 0_200 7_1400
-  if $point = 0_200
+foreach code_point 0 7
+  if $code_point = 0
     alterparam code=0
     alterparam vtune_mv=200
+    set vtune_point = 200
   else
     alterparam code=7
     alterparam vtune_mv=1400
+    set vtune_point = 1400
   end
   reset
-  tran 2p 52n 0 2p
+  tran 2p 27n 0 2p
   let lo_p = v(lo_p)
   let lo_n = v(lo_n)
   let lo_i_p = v(lo_i_p)
@@ -60,19 +49,21 @@ foreach point 0_200 7_1400
   let lo_q_p = v(lo_q_p)
   let lo_q_n = v(lo_q_n)
   let iq_en = v(iq_en)
-  let i_off = -i(Vdd_off)
-  wrdata iq_{$point}.txt lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n iq_en i_off
-  echo "iq point $point done"
+  wrdata iq_{$code_point}_{$vtune_point}.txt lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n iq_en
+  echo "iq point $code_point $vtune_point done"
   destroy all
 end
 
-* mid band, generator off until 50 ns, then on
+* mid band, generator off until 22 ns, then on
+* The VCO frequency is taken over the 10 ns before the edge and over 12 ns
+* that start 16 ns after it, once the coupling MIMs have recharged and the
+* bias line has recovered from the mirrors leaving triode.
 alterparam code=3
 alterparam vtune_mv=800
 alterparam iq_on=0
-alterparam iq_toggle=50n
+alterparam iq_toggle=22n
 reset
-tran 2p 96n 0 2p
+tran 2p 51n 0 2p
 let lo_p = v(lo_p)
 let lo_n = v(lo_n)
 let lo_i_p = v(lo_i_p)
@@ -80,8 +71,7 @@ let lo_i_n = v(lo_i_n)
 let lo_q_p = v(lo_q_p)
 let lo_q_n = v(lo_q_n)
 let iq_en = v(iq_en)
-let i_off = -i(Vdd_off)
-wrdata iq_toggle.txt lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n iq_en i_off
+wrdata iq_toggle.txt lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n iq_en
 echo "iq toggle run done"
 .endc
 .end

@@ -20,8 +20,8 @@ Vlo_n src_n 0 dc {vcm} sin({vcm} {-amp} {fin})
 Rlo_p src_p lo_p 200
 Rlo_n src_n lo_n 200
 
-* enable through a logic output impedance
-Ven en_src 0 {vdd}
+* enable through a logic output impedance, rising at 6 ns
+Ven en_src 0 pwl(0 0 6n 0 6.05n {vdd})
 Ren en_src iq_en 1k
 
 Xiq lo_p lo_n iq_en lo_i_p lo_i_n lo_q_p lo_q_n bias_n vdd_iq 0 rubvco_iqdiv
@@ -39,10 +39,14 @@ Xload_q lo_q_p lo_q_n mix_gate mix_drain mix_source rubvco_lo_load
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lo_p) v(lo_n) i(Vdd_iq)
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(lo_p) v(lo_n) v(iq_en) i(Vdd_iq)
 
-* settle the coupling for 5 ns, then 24 output cycles
-tran 2p 25n 0 2p
+* off for 6 ns, then on
+* The leakage is taken over the 5 ns before iq_en rises, less the last
+* 0.5 ns, where the edge couples into the supply. The quadrature and
+* the supply current are taken over 12 ns that start 24 ns after the edge,
+* and the run ends 1 ns later, so that LO edges enclose the last I edge.
+tran 2p 43n 0 2p
 let i_supply = -i(Vdd_iq)
 let lo_i_p = v(lo_i_p)
 let lo_i_n = v(lo_i_n)
@@ -50,7 +54,8 @@ let lo_q_p = v(lo_q_p)
 let lo_q_n = v(lo_q_n)
 let lo_p = v(lo_p)
 let lo_n = v(lo_n)
-wrdata iq_block.txt lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n i_supply
+let iq_en = v(iq_en)
+wrdata iq_block.txt lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n iq_en i_supply
 echo "iq_block transient done"
 .endc
 .end

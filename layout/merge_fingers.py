@@ -132,6 +132,12 @@ def merge(text, schematic=None):
     return "\n".join(output) + "\n", sum(len(fingers) for fingers in groups.values()), written
 
 
+def diffusion(model):
+    """Diffusion type of a transistor model: polarity and whether it is a thick-oxide device."""
+    name = model.lower()
+    return ("p" if "pfet" in name else "n", "g5v0" in name)
+
+
 def share_out_shorted(groups):
     """Magic gives one finger of a device whose drain and source are one net (a
     shorted dummy) the whole diffusion of that net, on top of the shares that
@@ -140,19 +146,22 @@ def share_out_shorted(groups):
     neighbours, shorted = {}, {}
     for fingers in groups.values():
         for finger in fingers:
+            kind = diffusion(finger["model"])
             if finger["drain"] == finger["source"]:
-                shorted.setdefault(finger["drain"], []).append(finger)
+                shorted.setdefault((finger["drain"], kind), []).append(finger)
                 continue
             for net, area, perimeter in ((finger["drain"], "ad", "pd"), (finger["source"], "as", "ps")):
-                total = neighbours.setdefault(net, [0.0, 0.0])
+                total = neighbours.setdefault((net, kind), [0.0, 0.0])
                 total[0] += finger["parameters"].get(area, 0.0)
                 total[1] += finger["parameters"].get(perimeter, 0.0)
 
-    for net, fingers in shorted.items():
+    # Magic's whole is the diffusion of the dummy's own type only, so an
+    # nfet drain on a pfet dummy's net (a follower on vdd) is no share of it.
+    for (net, kind), fingers in shorted.items():
         terminals = [(finger, area, perimeter) for finger in fingers for area, perimeter in (("ad", "pd"), ("as", "ps"))]
         whole = max(terminals, key=lambda terminal: terminal[0]["parameters"].get(terminal[1], 0.0))
         for key_index, key in enumerate(whole[1:]):
-            given = neighbours.get(net, [0.0, 0.0])[key_index]
+            given = neighbours.get((net, kind), [0.0, 0.0])[key_index]
             own = sum(terminal[0]["parameters"].get(terminal[1 + key_index], 0.0)
                       for terminal in terminals if terminal is not whole)
             full = whole[0]["parameters"].get(key, 0.0)

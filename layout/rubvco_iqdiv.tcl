@@ -14,9 +14,15 @@ cellname rename (UNNAMED) rubvco_iqdiv
 # 90 degrees behind I. Every row with twins ends in a shorted dummy on both
 # sides, and every device has its own tap ring tied to its body net.
 #
+# Floor plan. The output stages sit at the top, then the headers, loads and
+# latches, so that the latch outputs span four rows. The clock pairs sit
+# right below the latches, with the clock input (coupling MIMs and the
+# rebias resistors R5 and R6, mirrored) right below them, and the tail
+# switches and mirrors below that.
+#
 # Wiring. Each terminal rises or falls on a metal 2 stub to a metal 3
 # track of its net in the channel above or below its row. A net on more
-# than one track or at a port gets a metal 4 spine at the edge, left for I
+# than one track or at a port gets a metal 4 spine at the side, left for I
 # nets, right for Q nets and on both sides for shared nets, so every I wire
 # has its mirror image on the twin Q net. The clock is a balanced tree: each
 # clock line reaches one gate in each latch from a feed point midway
@@ -80,8 +86,8 @@ proc tie {row net x y} {
 proc mos {row type w l nf x y source drain gate body flip sign} {
     place [device $type w $w l $l nf $nf guard 1] $x $y
     set pitch [expr {$sign*($l > 0.5 ? $l + 0.29 : ($nf == 1 ? 0.44 : 0.48))}]
-    set pad [expr {$type eq "pfet_01v8" ? 0.205 : 0.16}]
-    set ring [expr {$type eq "pfet_01v8" ? 0.915 : 0.87}]
+    set pad [expr {[string match pfet* $type] ? 0.205 : 0.16}]
+    set ring [expr {[string match pfet* $type] ? 0.915 : 0.87}]
     set half [expr {$w/2.0}]
     set first [expr {$x - $nf*$pitch/2.0}]
     set last [expr {$x + $nf*$pitch/2.0}]
@@ -110,8 +116,10 @@ proc mos {row type w l nf x y source drain gate body flip sign} {
     via1 [expr {$last+$sign*0.56}] [expr {$y+$half+$pad+0.145}]
     pin $row $gate up [expr {$last+$sign*0.56}] [expr {$y+$half+$pad+0.145}]
 
-    # tie the ring below a strip whose stub goes up
-    set up [expr {$flip ? ($nf == 1 ? $last : $first + $pitch) : $first}]
+    # Tie the ring below a strip whose stub goes up. A single finger's
+    # strips are 0.44 apart, so the tie moves 0.1 um outwards to keep its
+    # stub clear of the other strip's.
+    set up [expr {$flip ? ($nf == 1 ? $last + $sign*0.1 : $first + $pitch) : $first - ($nf == 1 ? $sign*0.1 : 0)}]
     tie $row $body $up [expr {$y - $half - $ring + 0.085}]
 }
 
@@ -124,24 +132,38 @@ proc res {row w l x y top bottom sign} {
     pin $row $top up $x [expr {$y+$end}]
     via1 $x [expr {$y-$end}]
     pin $row $bottom down $x [expr {$y-$end}]
-    set side [expr {$w > 1 ? 0.5 : 0.45}]
+    set side 0.5
     tie $row vss [expr {$x-$sign*$side}] [expr {$y - $l/2.0 - 2.73 + 0.085}]
 }
 
 # half-heights of the cells, for the row pitch
-proc mos_half {type w} { expr {$w/2.0 + ($type eq "pfet_01v8" ? 1.095 : 0.995)} }
+proc mos_half {type w} { expr {$w/2.0 + ([string match pfet* $type] ? 1.095 : 0.995)} }
 proc mos_width {type l nf} {
-    if {$l > 0.5} { return [expr {$nf*($l+0.29)/2.0 + ($type eq "pfet_01v8" ? 0.835 : 0.78)}] }
-    expr {max(1.06, $nf*0.24 + ($type eq "pfet_01v8" ? 0.835 : 0.78))}
+    if {$l > 0.5} { return [expr {$nf*($l+0.29)/2.0 + ([string match pfet* $type] ? 0.835 : 0.78)}] }
+    expr {max(1.06, $nf*0.24 + ([string match pfet* $type] ? 0.835 : 0.78))}
 }
 
 # Rows, top to bottom. A MOS twin is {I device, Q device} with the type and
 # size first and the nets of each as source drain gate body. A row lists
 # its twins from the axis outwards and ends in a dummy.
 set rows {
+    {sink 0 {
+        {nfet_01v8 8 1 8 {M33 vss sink_i_p bias_n vss} {M35 vss sink_q_p bias_n vss}}
+        {nfet_01v8 8 1 8 {M34 vss sink_i_n bias_n vss} {M36 vss sink_q_n bias_n vss}}
+        {nfet_01v8 8 1 2 {D vss vss vss vss} {D vss vss vss vss}}}}
+    {sink_switch 0 {
+        {nfet_01v8 4 0.15 2 {M44 sink_i_p lo_i_p iq_on vss} {M46 sink_q_p lo_q_p iq_on vss}}
+        {nfet_01v8 4 0.15 2 {M45 sink_i_n lo_i_n iq_on vss} {M47 sink_q_n lo_q_n iq_on vss}}
+        {nfet_01v8 4 0.15 2 {D vss vss vss vss} {D vss vss vss vss}}}}
+    {follower 0 {
+        {nfet_01v8 3 0.15 4 {M29 lo_i_p vdd i_p vss} {M31 lo_q_p vdd q_p vss}}
+        {nfet_01v8 3 0.15 4 {M30 lo_i_n vdd i_n vss} {M32 lo_q_n vdd q_n vss}}
+        {nfet_01v8 1 0.15 1 {M19 vss i_n iq_en_b vss} {M25 vss q_n iq_en_b vss}}
+        {nfet_01v8 1 0.15 1 {M20 vss i_p vss vss} {M26 vss q_p vss vss}}
+        {nfet_01v8 3 0.15 2 {D vss vss vss vss} {D vss vss vss vss}}}}
     {pmos 0 {
-        {pfet_01v8 4 0.15 4 {M17 vdd i_head_p iq_en_b vdd} {M23 vdd q_head_p iq_en_b vdd}}
-        {pfet_01v8 4 0.15 4 {M18 vdd i_head_n iq_en_b vdd} {M24 vdd q_head_n iq_en_b vdd}}
+        {pfet_01v8_hvt 4 0.15 4 {M17 vdd i_head_p iq_en_b vdd} {M23 vdd q_head_p iq_en_b vdd}}
+        {pfet_01v8_hvt 4 0.15 4 {M18 vdd i_head_n iq_en_b vdd} {M24 vdd q_head_n iq_en_b vdd}}
         {pfet_01v8 1 0.15 1 {M21 vdd i_p iq_en vdd} {M27 vdd q_p iq_en vdd}}
         {pfet_01v8 1 0.15 1 {M22 vdd i_n vdd vdd} {M28 vdd q_n vdd vdd}}
         {pfet_01v8 4 0.15 2 {D vdd vdd vdd vdd} {D vdd vdd vdd vdd}}}}
@@ -159,26 +181,13 @@ set rows {
         {nfet_01v8 4 0.15 2 {M5 i_tail i_track clk_p vss} {M13 q_tail q_track clk_n vss}}
         {nfet_01v8 4 0.15 2 {M6 i_tail i_hold clk_n vss} {M14 q_tail q_hold clk_p vss}}
         {nfet_01v8 4 0.15 2 {D vss vss vss vss} {D vss vss vss vss}}}}
+    {input 0 {}}
     {switch 1 {
         {nfet_01v8 4 0.15 4 {M38 i_mirror i_tail iq_on vss} {M43 q_mirror q_tail iq_on vss}}
         {nfet_01v8 4 0.15 2 {D vss vss vss vss} {D vss vss vss vss}}}}
     {mirror 1 {
         {nfet_01v8 8 1 8 {M7 vss i_mirror bias_n vss} {M15 vss q_mirror bias_n vss}}
         {nfet_01v8 8 1 8 {M8 vss i_mirror bias_n vss} {M16 vss q_mirror bias_n vss}}
-        {nfet_01v8 8 1 2 {D vss vss vss vss} {D vss vss vss vss}}}}
-    {follower 1 {
-        {nfet_01v8 3 0.15 4 {M29 lo_i_p vdd i_p vss} {M31 lo_q_p vdd q_p vss}}
-        {nfet_01v8 3 0.15 4 {M30 lo_i_n vdd i_n vss} {M32 lo_q_n vdd q_n vss}}
-        {nfet_01v8 1 0.15 1 {M19 vss i_n iq_en_b vss} {M25 vss q_n iq_en_b vss}}
-        {nfet_01v8 1 0.15 1 {M20 vss i_p vss vss} {M26 vss q_p vss vss}}
-        {nfet_01v8 3 0.15 2 {D vss vss vss vss} {D vss vss vss vss}}}}
-    {sink_switch 1 {
-        {nfet_01v8 4 0.15 2 {M44 sink_i_p lo_i_p iq_on vss} {M46 sink_q_p lo_q_p iq_on vss}}
-        {nfet_01v8 4 0.15 2 {M45 sink_i_n lo_i_n iq_on vss} {M47 sink_q_n lo_q_n iq_on vss}}
-        {nfet_01v8 4 0.15 2 {D vss vss vss vss} {D vss vss vss vss}}}}
-    {sink 1 {
-        {nfet_01v8 8 1 8 {M33 vss sink_i_p bias_n vss} {M35 vss sink_q_p bias_n vss}}
-        {nfet_01v8 8 1 8 {M34 vss sink_i_n bias_n vss} {M36 vss sink_q_n bias_n vss}}
         {nfet_01v8 8 1 2 {D vss vss vss vss} {D vss vss vss vss}}}}
 }
 set gap 0.8
@@ -215,11 +224,36 @@ proc draw {row type w l nf flip x y device sign} {
 set y 0.0
 set last_half 0.0
 set last_down 0
-set edge 0.0
+set rowwidth {}
 set rowtop {}
 set rowbottom {}
+set mim [device cap_mim_m3_1 w 10 l 10 guard 1]
 for {set r 0} {$r < [llength $rows]} {incr r} {
     lassign [lindex $rows $r] name flip twins
+
+    # Place the clock input right below the clock pairs: the coupling MIMs
+    # outside, the rebias resistors between them, R5 and R6 mirrored.
+    if {$name eq "input"} {
+        set half [expr {12.4/2.0 + 2.855}]
+        set y [expr {$y - $last_half - 1.4 - 0.9*($last_down + 4) - $half}]
+        place $mim -12.0 $y
+        place $mim 12.0 $y 1
+        tie $r vss -12.0 [expr {$y - 6.78 + 0.085}]
+        tie $r vss 12.0 [expr {$y - 6.78 + 0.085}]
+        foreach {x l top bottom sign} {
+                -1.2 9 clk_p ref 1  1.2 9 clk_n ref -1
+                -3.6 5.2 ref_top ref 1  3.6 12.4 ref vss -1} {
+            res $r 0.35 $l $x $y $top $bottom $sign
+        }
+        set coupling_y $y
+        lappend rowwidth 19.0
+        lappend rowtop [expr {$y + $half}]
+        lappend rowbottom [expr {$y - $half}]
+        set last_half $half
+        set last_down 2
+        continue
+    }
+
     set up {}
     set down {}
     set half 0.0
@@ -245,7 +279,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         draw $r $type $w $l $nf $flip $x $y $b -1
         set offset [expr {$offset + 2*$width + $gap}]
     }
-    set edge [expr {max($edge, $offset)}]
+    lappend rowwidth $offset
     if {$name eq "pmos"} {
         rect nwell [expr {-$offset+$gap-0.2}] [expr {$y-$half}] [expr {$offset-$gap+0.2}] [expr {$y+$half}]
     }
@@ -255,46 +289,22 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set last_down [llength [lsort -unique $down]]
 }
 
-# The enable logic and the rebias divider are not matched. The divider
-# resistors are drawn in straight segments of about 15 um in series.
+# The enable logic is not matched.
 set r [llength $rows]
-set y [expr {$y - $last_half - 1.4 - 0.9*($last_down + 4) - 1.6}]
+set half [mos_half pfet_01v8 4]
+set y [expr {$y - $last_half - 1.4 - 0.9*($last_down + 4) - $half}]
 foreach {name type w l x source drain gate body} {
         M40 pfet_01v8 1 0.15 -9.0 vdd iq_en_b iq_en vdd
-        M42 pfet_01v8 0.42 1 -6.0 vdd iq_on iq_en_b vdd
-        M37 pfet_01v8 1 0.15 -3.0 vdd ref_top iq_en_b vdd
+        M42 pfet_01v8 1 0.15 -6.0 vdd iq_on iq_en_b vdd
+        M37 pfet_01v8_hvt 4 0.15 -3.0 vdd ref_top iq_en_b vdd
         M41 nfet_01v8 1 0.15 2.0 vss iq_en_b iq_en vss
         M39 nfet_01v8 1 0.15 5.0 vss iq_on iq_en_b vss} {
     mos $r $type $w $l 1 $x $y $source $drain $gate $body 0 1
 }
-rect nwell -10.1 [expr {$y-1.6}] -1.9 [expr {$y+1.6}]
-lappend rowtop [expr {$y + 1.6}]
-lappend rowbottom [expr {$y - 1.6}]
-
-incr r
-set y [expr {$y - 1.6 - 1.4 - 0.9*12 - 10.4}]
-foreach {x l top bottom} {
-        -3.0 14.333 r5_1 clk_p  -5.4 14.333 r5_1 r5_2  -7.8 14.333 ref r5_2
-        3.0 14.333 r6_1 clk_n  5.4 14.333 r6_1 r6_2  7.8 14.333 ref r6_2
-        -10.2 15 ref r7_1  -12.6 15 ref_top r7_1
-        10.2 15 ref r8_1  12.6 15 r8_2 r8_1  15.0 15 r8_2 r8_3  17.4 15 vss r8_3} {
-    res $r 0.35 $l $x $y $top $bottom 1
-}
-lappend rowtop [expr {$y + 10.4}]
-lappend rowbottom [expr {$y - 10.4}]
-
-# place the coupling MIMs, top plates on lo_p and lo_n
-incr r
-set y [expr {$y - 10.4 - 1.4 - 0.9*9 - 6.905}]
-set mim [device cap_mim_m3_1 w 10 l 10 guard 1]
-place $mim -9.5 $y
-place $mim 9.5 $y 1
-tie $r vss -9.5 [expr {$y - 6.78 + 0.085}]
-tie $r vss 9.5 [expr {$y - 6.78 + 0.085}]
-lappend rowtop [expr {$y + 6.905}]
-lappend rowbottom [expr {$y - 6.905}]
-set coupling_y $y
-set edge [expr {max($edge, 18.5)}]
+rect nwell -10.1 [expr {$y-$half}] -1.9 [expr {$y+$half}]
+lappend rowwidth 10.2
+lappend rowtop [expr {$y + $half}]
+lappend rowbottom [expr {$y - $half}]
 
 # Tracks. Within each half channel every net gets one track, and an I net
 # shares its track with its Q twin wherever neither crosses the axis.
@@ -316,7 +326,9 @@ foreach p $pins {
     lappend where($net) $key
 }
 
-# give a spine to every net on more than one track or at a port
+# Give a spine to every net on more than one track or at a port. A spine
+# stands just outside the widest row that it passes, and the latch outputs
+# are placed first, so that their wires stay short.
 set spines {}
 foreach net [array names where] {
     if {$net in $trees} { continue }
@@ -325,11 +337,41 @@ foreach net [array names where] {
     }
 }
 set spines [lsort -unique $spines]
+foreach net {x_n x_p} {
+    set spines [linsert [lsearch -all -inline -not -exact $spines $net] 0 $net]
+}
+set taken {}
+foreach key $spines {
+    set channels {}
+    foreach net [array names where] {
+        if {[twin_key $net] ne $key} { continue }
+        foreach place $where($net) {
+            lassign $place row side
+            lappend channels [expr {$side eq "up" ? $row : $row + 1}]
+        }
+    }
+    set first [tcl::mathfunc::min {*}$channels]
+    set last [tcl::mathfunc::max {*}$channels]
+    set base 0.0
+    for {set row [expr {$first - 1}]} {$row <= $last} {incr row} {
+        if {$row >= 0 && $row < [llength $rowwidth]} {
+            set base [expr {max($base, [lindex $rowwidth $row])}]
+        }
+    }
+    set x [expr {$base + 1.5}]
+    while {[llength [lmap spine $taken {
+            lassign $spine other from to
+            expr {abs($other - $x) < 0.9 && $from <= $last && $first <= $to ? 1 : [continue]}}]]} {
+        set x [expr {$x + 1.0}]
+    }
+    lappend taken [list $x $first $last]
+    set spine_at($key) $x
+}
 proc spine_x {net} {
-    global spines edge
-    set k [lsearch $spines [twin_key $net]]
-    if {$k < 0} { return {} }
-    set x [expr {$edge + 1.5 + 1.0*$k}]
+    global spine_at
+    set key [twin_key $net]
+    if {![info exists spine_at($key)]} { return {} }
+    set x $spine_at($key)
     switch [net_side $net] {
         -1 { return [list [expr {-$x}]] }
         1 { return [list $x] }
@@ -371,8 +413,7 @@ foreach key [array names channel] {
         }
         rect m3 $low($net) [expr {$yt-0.25}] $high($net) [expr {$yt+0.25}]
         foreach x $xs($key,$net) py $stubs($key,$net) {
-            rect m2 [expr {$x-0.16}] [expr {min($py,$yt)-0.16}] [expr {$x+0.16}] [expr {max($py,$yt)+0.16}]
-            rect m2 [expr {$x-0.2}] [expr {$yt-0.2}] [expr {$x+0.2}] [expr {$yt+0.2}]
+            rect m2 [expr {$x-0.16}] [expr {min($py-0.16,$yt-0.2)}] [expr {$x+0.16}] [expr {max($py+0.16,$yt+0.2)}]
             rect via2 [expr {$x-0.14}] [expr {$yt-0.14}] [expr {$x+0.14}] [expr {$yt+0.14}]
         }
         foreach x [spine_x $net] {
@@ -387,7 +428,7 @@ foreach key [array names channel] {
 }
 
 # run the clock trunks down to jogs on the bottom plates of the MIMs
-foreach net $trees plate {-3.57 3.57} dy {1.0 -1.0} {
+foreach net $trees plate {-6.07 6.07} dy {1.0 -1.0} {
     set x $feed($net)
     set yj [expr {$coupling_y + $dy}]
     lappend spine_y($net,$x) $yj
@@ -411,7 +452,7 @@ foreach name [array names spine_y] {
 }
 
 # label the LO inputs on the top plates
-foreach net {lo_p lo_n} x {-10.5 10.5} {
+foreach net {lo_p lo_n} x {-13.0 13.0} {
     box values [expr {$x-0.5}]um [expr {$coupling_y-0.5}]um [expr {$x+0.5}]um [expr {$coupling_y+0.5}]um
     label $net c m4
     port make

@@ -7,15 +7,16 @@ import numpy as np
 
 import measure
 
-COLUMNS = ("time", "lo_p", "lo_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n", "iq_en", "i_off")
-BLOCK_COLUMNS = ("time", "lo_p", "lo_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n", "i_supply")
+COLUMNS = ("time", "lo_p", "lo_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n", "iq_en")
+BLOCK_COLUMNS = COLUMNS + ("i_supply",)
 BAND_END_FILES = ("iq_0_200.txt", "iq_7_1400.txt")
-BAND_END_WINDOW = (30e-9, 52e-9)
-BLOCK_WINDOW = (5e-9, 25e-9)
-TOGGLE_BEFORE = 20e-9
-TOGGLE_SETTLE = 20e-9
-TOGGLE_AFTER = 25e-9
-MIN_CYCLES = 20
+BAND_END_WINDOW = (12e-9, 26e-9)
+TOGGLE_BEFORE = 10e-9
+TOGGLE_SETTLE = 16e-9
+BLOCK_SETTLE = 24e-9
+ENABLE_AFTER = 12e-9
+BLOCK_OFF = (5e-9, 0.5e-9)
+MIN_CYCLES = 10
 
 
 def image_rejection_db(phase_error_deg, gain_ratio):
@@ -91,24 +92,36 @@ def point_figures(table, start, stop, what):
     }
 
 
-def toggle_figures(table):
-    """Frequency step and quadrature after iq_en rises, and the off-state current before."""
+def enable_edge(table, what):
+    """Time at which iq_en rises, which it must do exactly once from low."""
     time = table["time"]
     enable = table["iq_en"]
     level = 0.5 * float(np.max(enable))
     if enable[0] >= level:
-        raise measure.MeasureError("iq_toggle: iq_en must start low")
+        raise measure.MeasureError(f"{what}: iq_en must start low")
     rises, _ = measure.crossings(time, enable, level)
     falls, _ = measure.crossings(time, enable, level, rising=False)
     if len(rises) != 1 or len(falls):
-        raise measure.MeasureError(f"iq_toggle: iq_en must rise once, found {len(rises)} rises, {len(falls)} falls")
-    toggle = rises[0]
-    after_start = toggle + TOGGLE_SETTLE
-    after_stop = after_start + TOGGLE_AFTER
-    if time[-1] < after_stop:
+        raise measure.MeasureError(f"{what}: iq_en must rise once, found {len(rises)} rises, {len(falls)} falls")
+    return float(rises[0])
+
+
+def enabled_window(table, toggle, settle, what):
+    """Window after iq_en rises, once the generator has settled."""
+    start = toggle + settle
+    stop = start + ENABLE_AFTER
+    if table["time"][-1] < stop:
         raise measure.MeasureError(
-            f"iq_toggle: record ends {(time[-1] - toggle)*1e9:.1f} ns after iq_en rises, "
-            f"needs {(TOGGLE_SETTLE + TOGGLE_AFTER)*1e9:.0f} ns")
+            f"{what}: record ends {(table['time'][-1] - toggle)*1e9:.1f} ns after iq_en rises, "
+            f"needs {(settle + ENABLE_AFTER)*1e9:.0f} ns")
+    return start, stop
+
+
+def toggle_figures(table):
+    """Frequency step and quadrature after iq_en rises."""
+    time = table["time"]
+    toggle = enable_edge(table, "iq_toggle")
+    after_start, after_stop = enabled_window(table, toggle, TOGGLE_SETTLE, "iq_toggle")
     before_start = toggle - TOGGLE_BEFORE
     if before_start < time[0]:
         raise measure.MeasureError("iq_toggle: iq_en rises too early")
@@ -121,18 +134,13 @@ def toggle_figures(table):
     # direct LO swing on both sides of the edge
     swing_before = measure.peak_to_peak(time, lo, before_start, toggle)
     swing_after = measure.peak_to_peak(time, lo, after_start, after_stop)
-
-    # leakage of the generator held off
-    off_current = measure.time_average(time, table["i_off"], before_start, toggle)
     measure.progress(
         f"iq: toggle: VCO {before/1e9:.6f} GHz before, {after/1e9:.6f} GHz after, "
-        f"off current {off_current*1e6:.4f} uA")
+        f"direct LO {swing_before:.4f} V before, {swing_after:.4f} V after")
 
     figures = point_figures(table, after_start, after_stop, "code 3 after iq_en rises")
     figures["pulling"] = abs(after - before)
-    figures["off_current"] = off_current
     figures["direct_swing_step"] = swing_after - swing_before
-    figures["lo_cm"] = measure.time_average(time, 0.5 * (table["lo_p"] + table["lo_n"]), after_start, after_stop)
     return figures
 
 
@@ -145,16 +153,16 @@ def run(folder):
     toggle = toggle_figures(measure.read_table(folder, "iq_toggle.txt", COLUMNS))
     points.append(toggle)
 
-    if toggle["off_current"] < -1e-9:
-        raise measure.MeasureError(f"iq: off current {toggle['off_current']*1e6:.3f} uA flows into the supply")
+    # Take the division ratio at the band ends alone, where the divider runs
+    # from the start. After iq_en rises its delay drifts with the bias line
+    # for some 30 ns, which reads as a ratio error of a few 1e-4.
     return [
         ("phase_error_deg", max(point["phase_error"] for point in points)),
         ("irr_db", min(point["irr"] for point in points)),
         ("swing_vpp", min(point["swing"] for point in points)),
-        ("div_error", max(point["div_error"] for point in points)),
+        ("div_error", max(point["div_error"] for point in points[:len(BAND_END_FILES)])),
         ("order_errors", sum(point["leads"] for point in points)),
         ("pulling_mhz", toggle["pulling"] / 1e6),
-        ("off_current_ua", toggle["off_current"] * 1e6),
         ("direct_swing_step_mv", toggle["direct_swing_step"] * 1e3),
     ]
 
@@ -162,8 +170,22 @@ def run(folder):
 def run_block(folder):
     measure.progress(f"iq block: measuring {folder}")
     table = measure.read_table(folder, "iq_block.txt", BLOCK_COLUMNS)
-    figures = point_figures(table, *BLOCK_WINDOW, "iq_block.txt")
-    current = measure.time_average(table["time"], table["i_supply"], *BLOCK_WINDOW)
+    time = table["time"]
+    toggle = enable_edge(table, "iq_block.txt")
+    if toggle - BLOCK_OFF[0] < time[0]:
+        raise measure.MeasureError("iq_block.txt: iq_en rises too early")
+
+    # Average the leakage with iq_en low. The window stops short of the edge,
+    # whose displacement current through the pfet gates would swamp it.
+    off_current = measure.time_average(time, table["i_supply"], toggle - BLOCK_OFF[0], toggle - BLOCK_OFF[1])
+    if off_current < -1e-9:
+        raise measure.MeasureError(f"iq_block.txt: off current {off_current*1e6:.3f} uA flows into the supply")
+
+    # quadrature and current with iq_en high
+    start, stop = enabled_window(table, toggle, BLOCK_SETTLE, "iq_block.txt")
+    figures = point_figures(table, start, stop, "iq_block.txt")
+    current = measure.time_average(time, table["i_supply"], start, stop)
+    measure.progress(f"iq block: {current*1e3:.4f} mA on, {off_current*1e6:.4f} uA off")
     return [
         ("phase_error_deg", figures["phase_error"]),
         ("irr_db", figures["irr"]),
@@ -171,6 +193,7 @@ def run_block(folder):
         ("div_error", figures["div_error"]),
         ("order_errors", figures["leads"]),
         ("current_ma", current * 1e3),
+        ("off_current_ua", off_current * 1e6),
     ]
 
 

@@ -52,31 +52,39 @@ def write_iq(folder, code0=None, code7=None, toggle=None):
 
     # band ends with the generator on throughout
     for name, options, seed in (("iq_0_200.txt", code0, 1), ("iq_7_1400.txt", code7, 2)):
-        time = uneven_time(52e-9, 2e-12, seed)
+        time = uneven_time(27e-9, 2e-12, seed)
         frequency = options.pop("frequency", VCO)
         columns = point_columns(time, vco_phase(time, frequency), **options)
         columns["iq_en"] = 1.8 + 0 * time
-        columns["i_off"] = 2e-7 + 0 * time
         write_table(folder, name, columns)
 
-    # code 3 with iq_en rising at 50 ns and the VCO stepping with it
-    time = uneven_time(96e-9, 2e-12, 3)
+    # code 3 with iq_en rising at 22 ns and the VCO stepping with it
+    time = uneven_time(51e-9, 2e-12, 3)
     before = toggle.pop("before", VCO)
     after = toggle.pop("after", VCO)
-    off_current = toggle.pop("off_current", 3e-7)
-    rise = toggle.pop("rise", 50e-9)
+    rise = toggle.pop("rise", 22e-9)
     events = toggle.pop("events", [(0.0, 0), (rise, 1)])
     columns = point_columns(time, vco_phase(time, before, after, rise), running=time > rise + 2e-9, **toggle)
     columns["iq_en"] = logic(time, events, 1.8)
-    columns["i_off"] = off_current + 1e-7 * np.sin(2 * np.pi * VCO * time)
     write_table(folder, "iq_toggle.txt", columns)
+
+
+def write_block(folder, seed=4, rise=6e-9, off_current=3e-7, on_current=1.6e-3, events=None, frequency=VCO,
+                **options):
+    """Record of the block bench: iq_en rising at rise, the supply current stepping with it."""
+    time = uneven_time(43e-9, 2e-12, seed)
+    columns = point_columns(time, vco_phase(time, frequency), running=time > rise + 2e-9, **options)
+    columns["iq_en"] = logic(time, events or [(0.0, 0), (rise, 1)], 1.8)
+    ripple = np.sin(2 * np.pi * VCO * time)
+    columns["i_supply"] = np.where(time < rise, off_current + 1e-7 * ripple, on_current + 2e-4 * ripple)
+    write_table(folder, "iq_block.txt", columns)
 
 
 def test_known_answer():
     print("iq: known phase, gain, swing and pulling")
     with tempfile.TemporaryDirectory() as folder:
         write_iq(folder, code0={"lag_deg": 91.5, "swing_q": 0.95},
-                 toggle={"before": 2.44e9, "after": 2.4405e9, "off_current": 3e-7})
+                 toggle={"before": 2.44e9, "after": 2.4405e9})
         values = figures(run_script("iq.py", folder))
     close(values["phase_error_deg"], 1.5, 0.02)
     close(values["irr_db"], irr_db(1.5, 0.95), 0.1)
@@ -84,7 +92,7 @@ def test_known_answer():
     close(values["div_error"], 0.0, 1e-4)
     close(values["order_errors"], 0, 0)
     close(values["pulling_mhz"], 0.5, 0.02)
-    close(values["off_current_ua"], 0.3, 0.01)
+    assert "off_current_ua" not in values
 
 
 def test_worst_point_in_both_orders():
@@ -124,24 +132,47 @@ def run_block(folder):
 def test_block_known_answer():
     print("iq: the block bench")
     with tempfile.TemporaryDirectory() as folder:
-        time = uneven_time(25.5e-9, 2e-12, 4)
-        columns = point_columns(time, vco_phase(time, VCO), lag_deg=88.8, swing_q=1.1)
-        columns["i_supply"] = 1.6e-3 + 2e-4 * np.sin(2 * np.pi * VCO * time)
-        write_table(folder, "iq_block.txt", columns)
+        write_block(folder, lag_deg=88.8, swing_q=1.1, off_current=4e-7, on_current=1.6e-3)
         values = figures(run_block(folder))
     close(values["phase_error_deg"], 1.2, 0.02)
     close(values["irr_db"], irr_db(1.2, 1.1), 0.1)
     close(values["current_ma"], 1.6, 0.01)
+    close(values["off_current_ua"], 0.4, 0.02)
     close(values["swing_vpp"], 1.0, 0.005)
+    close(values["div_error"], 0.0, 1e-4)
+    close(values["order_errors"], 0, 0)
+
+
+def test_block_q_leading_and_wrong_ratio():
+    print("iq: the block bench with Q leading, then dividing by 4")
+    with tempfile.TemporaryDirectory() as folder:
+        write_block(folder, lag_deg=-90.0)
+        values = figures(run_block(folder))
+    close(values["order_errors"], 1, 0)
+    close(values["phase_error_deg"], 180.0, 0.05)
+    with tempfile.TemporaryDirectory() as folder:
+        write_block(folder, ratio=4.0, frequency=4.88e9)
+        values = figures(run_block(folder))
+    close(values["div_error"], 2.0, 1e-3)
 
 
 def test_block_broken_inputs_fail():
-    print("iq: the block bench without its record")
+    print("iq: the block bench without its record, current or enable edge")
     with tempfile.TemporaryDirectory() as folder:
         assert_fails(run_block(folder))
-        time = uneven_time(25.5e-9, 2e-12, 5)
+        time = uneven_time(43e-9, 2e-12, 5)
         columns = point_columns(time, vco_phase(time, VCO))
+        columns["iq_en"] = logic(time, [(0.0, 0), (6e-9, 1)], 1.8)
         write_table(folder, "iq_block.txt", columns)
+        assert_fails(run_block(folder))
+    with tempfile.TemporaryDirectory() as folder:
+        write_block(folder, events=[(0.0, 1)])
+        assert_fails(run_block(folder))
+    with tempfile.TemporaryDirectory() as folder:
+        write_block(folder, rise=20e-9)
+        assert_fails(run_block(folder))
+    with tempfile.TemporaryDirectory() as folder:
+        write_block(folder, off_current=-5e-6)
         assert_fails(run_block(folder))
 
 
@@ -159,7 +190,7 @@ def test_broken_inputs_fail():
         write_iq(folder, toggle={"events": [(0.0, 0)]})
         assert_fails(run_script("iq.py", folder))
     with tempfile.TemporaryDirectory() as folder:
-        write_iq(folder, toggle={"rise": 80e-9})
+        write_iq(folder, toggle={"rise": 40e-9})
         assert_fails(run_script("iq.py", folder))
     with tempfile.TemporaryDirectory() as folder:
         assert_fails(run_script("iq.py", folder))

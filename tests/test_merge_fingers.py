@@ -121,6 +121,16 @@ def test_shorted_dummy_with_the_whole_on_either_terminal():
         assert abs(values["pd"] + values["ps"] - 14.0) < 1e-9, values
 
 
+def test_shorted_pfet_dummy_ignores_nfet_shares_on_its_net():
+    # Magic gives a pfet dummy its own type of diffusion only, so an nfet drain on the same net is no share of it
+    text = netlist(f"X0 vdd g s vss {NFET} w=4 l=0.15 ad=3.0 as=1.0 pd=9 ps=4",
+                   f"X1 vdd g d vdd {PFET} w=4 l=0.15 ad=1.5 as=0.7 pd=9 ps=4",
+                   f"X2 vdd vdd vdd vdd {PFET} w=4 l=0.15 ad=0.6 as=5.0 pd=4 ps=30")
+    [dummy] = [w for w in devices_of(merge_fingers.merge(text)[0]) if w[1] == w[3] == "vdd" and "pfet" in w[5]]
+    values = parameters(dummy)
+    assert abs(values["ad"] + values["as"] - 3.5) < 1e-9 and abs(values["pd"] + values["ps"] - 21.0) < 1e-9
+
+
 def test_shorted_dummy_smaller_than_its_neighbours_fails():
     text = netlist(f"X0 d g c vss {NFET} w=4 l=0.15 ad=0.7 as=3.0 pd=4 ps=9",
                    f"X2 c c c vss {NFET} w=4 l=0.15 ad=0.6 as=2.0 pd=4 ps=30")

@@ -111,13 +111,13 @@ C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R2 W=1.41 L=4.5 model=res_hig
 C {lab_pin.sym} 400 570 0 1 {name=l167 lab=i_head_n}
 C {lab_pin.sym} 400 630 0 1 {name=l168 lab=i_n}
 C {lab_pin.sym} 380 600 0 0 {name=l169 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M17 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 600 0 0 {name=M17 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l170 lab=vdd}
 C {lab_pin.sym} 780 600 0 0 {name=l171 lab=iq_en_b}
 C {lab_pin.sym} 820 630 0 1 {name=l172 lab=i_head_p}
 C {lab_pin.sym} 820 600 0 1 {name=l173 lab=vdd}
-T {header: one a load, so a rest state costs no current; W=16 drops about 40 mV at 0.4 mA} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M18 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {header: one a load, so a rest state costs no current. W=16 drops about 40 mV at 0.4 mA. High Vt, because a standard pfet leaks about 0.6 uA into the pulled-down output at ff_hot} 840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 600 0 0 {name=M18 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l174 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l175 lab=iq_en_b}
 C {lab_pin.sym} 1220 630 0 1 {name=l176 lab=i_head_n}
@@ -155,12 +155,12 @@ C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R4 W=1.41 L=4.5 model=res_hig
 C {lab_pin.sym} 400 870 0 1 {name=l197 lab=q_head_n}
 C {lab_pin.sym} 400 930 0 1 {name=l198 lab=q_n}
 C {lab_pin.sym} 380 900 0 0 {name=l199 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M23 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 900 0 0 {name=M23 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 780 900 0 0 {name=l201 lab=iq_en_b}
 C {lab_pin.sym} 820 930 0 1 {name=l202 lab=q_head_p}
 C {lab_pin.sym} 820 900 0 1 {name=l203 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M24 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 900 0 0 {name=M24 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l204 lab=vdd}
 C {lab_pin.sym} 1180 900 0 0 {name=l205 lab=iq_en_b}
 C {lab_pin.sym} 1220 930 0 1 {name=l206 lab=q_head_n}
@@ -236,42 +236,42 @@ T {coupling MIM: about 0.2 pF, ten times the clock gates, so the buffer sees lit
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 0 {name=l258 lab=lo_n}
 C {lab_pin.sym} 400 1530 0 0 {name=l259 lab=clk_n}
-C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=R5 W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=R5 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1470 0 1 {name=l260 lab=ref}
 C {lab_pin.sym} 800 1530 0 1 {name=l261 lab=clk_p}
 C {lab_pin.sym} 780 1500 0 0 {name=l262 lab=vss}
-T {rebias: about 40 kohm from one node to both gates, corner near 20 MHz} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=R6 W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+T {rebias: about 10 kohm from ref to each gate, corner near 80 MHz. Low enough that the coupling MIMs recharge within about 15 ns of iq_en rising} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=R6 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1470 0 1 {name=l263 lab=ref}
 C {lab_pin.sym} 1200 1530 0 1 {name=l264 lab=clk_n}
 C {lab_pin.sym} 1180 1500 0 0 {name=l265 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R7 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R7 W=0.35 L=5.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1470 0 1 {name=l266 lab=ref_top}
 C {lab_pin.sym} 1600 1530 0 1 {name=l267 lab=ref}
 C {lab_pin.sym} 1580 1500 0 0 {name=l268 lab=vss}
-T {divider: ref near 0.67 vdd, about 20 uA} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=R8 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+T {divider: ref near 0.65 vdd at about 90 uA, a low source impedance for the recharge} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=R8 W=0.35 L=12.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1470 0 1 {name=l269 lab=ref}
 C {lab_pin.sym} 2000 1530 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 1980 1500 0 0 {name=l271 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 1500 0 0 {name=M37 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l272 lab=vdd}
 C {lab_pin.sym} 2380 1500 0 0 {name=l273 lab=iq_en_b}
 C {lab_pin.sym} 2420 1530 0 1 {name=l274 lab=ref_top}
 C {lab_pin.sym} 2420 1500 0 1 {name=l275 lab=vdd}
-T {divider switch: the clock gates rest at vss while iq_en is low} 2440 1540 0 0 0.2 0.2 {}
+T {divider switch: W=4 drops about 70 mV at 90 uA, high Vt for its leakage. The clock gates rest at vss while iq_en is low, which blocks the path from the rest pull-up through both pairs of a latch to its rest pull-down} 2440 1540 0 0 0.2 0.2 {}
 T {enable} -380 1760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l280 lab=iq_on}
 C {lab_pin.sym} 380 1800 0 0 {name=l281 lab=iq_en_b}
 C {lab_pin.sym} 420 1830 0 1 {name=l282 lab=vss}
 C {lab_pin.sym} 420 1800 0 1 {name=l283 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=M42 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l292 lab=vdd}
 C {lab_pin.sym} 380 2100 0 0 {name=l293 lab=iq_en_b}
 C {lab_pin.sym} 420 2130 0 1 {name=l294 lab=iq_on}
 C {lab_pin.sym} 420 2100 0 1 {name=l295 lab=vdd}
-T {switch driver: the long pfet turns the switches on over a few ns} 440 2140 0 0 0.2 0.2 {}
+T {switch driver: W=1 charges the switch gates and their wiring, about 250 fF, within about 2 ns. A slower ramp only stretches the time in which the dividers run with part of their tail current} 440 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l284 lab=vdd}
 C {lab_pin.sym} 780 1800 0 0 {name=l285 lab=iq_en}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 20 2370 0 1 {name=l300 lab=i_tail}
 C {lab_pin.sym} -20 2400 0 0 {name=l301 lab=iq_on}
 C {lab_pin.sym} 20 2430 0 1 {name=l302 lab=i_mirror}
 C {lab_pin.sym} 20 2400 0 1 {name=l303 lab=vss}
-T {tail switch: about 25 ohm, 10 mV at 0.4 mA. It sits on the mirror drain, so the mirror keeps its Vgs and its channel charge in both states and iq_en moves no charge on bias_n} 40 2440 0 0 0.2 0.2 {}
+T {tail switch: about 25 ohm, 10 mV at 0.4 mA. It sits on the mirror drain, so the mirror keeps its Vgs. The mirrors still leave triode when iq_en rises, and the charge that their gates give up lifts bias_n by about 30 mV for some 10 ns} 40 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M43 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 1 {name=l304 lab=q_tail}
 C {lab_pin.sym} 380 2400 0 0 {name=l305 lab=iq_on}
