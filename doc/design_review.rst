@@ -234,7 +234,7 @@ the row says otherwise.
      - The primary MIM is two halves connected anti-parallel, both risers
        use the same metals, and the pair is drawn ABBA with end dummies.
      - ``symmetry`` bench on the extracted core and bank, rows
-       ``symmetry_primary`` and ``symmetry_secondary``.
+       ``primary_symmetry`` and ``secondary_symmetry``.
    * - 20
      - The varactor loss depended on how the netlist grouped fingers (the
        kit's pfet has a fixed body resistance an instance), the well

@@ -23,6 +23,9 @@ later notes say when the core and the bank are extracted.
 | With the bank drawn too, the union at the two corners spanned only 2.220 (ff_hot) to 2.544 GHz (ss_cold), and at 1.90 nH it was 2.283 to 2.616 GHz, 17 and 16 MHz inside the limits (`sweep`, extracted core and bank) | The bank's secondary wiring holds 149 fF a side to ground, most of it the varactors' own poly and gate straps, against the 40 fF estimate. Fixed capacitance narrows the tuning ratio, and the MIM corners spread code 7 (11.5% from ss_cold to ff_hot) more than code 0 (7.5%) | See the next entry for the margin. The coil inductance sets where the union sits |
 | The upper-mode loop gain was 0.614 at the ss_passive_low crossing, over the 0.6 row (`modes`, extracted core and bank, coil at 1.90 nH, k = 0.8) | Low capacitors leave less primary capacitance against the upper mode, while the slow, cold pair has the most gm per unit current | The coil coupling is 0.85, inside the 0.7 to 0.92 of stacked coils (Integrated Inductors and Transformers, section 4.2). The smaller leakage inductance lowers the upper mode's impedance, so the upper-mode gain fell to 0.453 there and the wanted-mode gain rose to 2.54 at ss_cold (`modes`). The inductance is 1.853 nH to centre the union again |
 | Merging every finger of a varactor into one instance (W = 1152, nf = 288) read a bank Q of 11.4 at code 7, against 48.9 for Magic's single fingers and 32.8 for the schematic (`bank_ac`, tt) | The kit's model gives an accumulation-mode pfet a loss that grows with the finger count of one instance, so the count per instance changes the tank Q | The project's extraction merges fingers into one instance a schematic transistor (W = 96, nf = 24 for a varactor), which reads 37.3. The rest of the difference to the schematic is its nrd and nrs |
+| With the varactor's n-well resistance drawn into the extraction, the bank's Q at code 7 fell to 17.4 at tt and 13.6 at ss_cold against at least 20 (`bank_ac` on the merged bank), and the least primary amplitude at tt to 0.455 V against 0.6 V (`sweep`, tt, code 1, vtune 1.4 V) | In accumulation the charge under a pfet varactor's gates reaches vss only through the n-well to the n-tap ring, about 2.7 um of well along each 4 um finger, about 83 ohm for a 24-finger device. Grouping the fingers in the netlist had hidden this loss behind the kit's fixed body network | FIX_VARACTOR |
+
+The well resistance comes from layout/varactor_well.py, which runs after the finger merge on the bank's netlist. It reads each p-channel device inside an n-tap ring from the drawn GDS, with its gate area and the ring's inner rectangle. The well inside the ring is a uniform sheet of the kit's n-well sheet resistance, held at vss along the ring's inner edge, and the gate current enters evenly over the gate area, because the 0.48 um finger pitch is small against the finger. The series resistance is the current-weighted mean potential over the total current, a double sine series on the ring's rectangle, and it is written in squares for each instance in proportion to its share of the fingers, so it does not depend on how fingers are grouped. Each varactor's drain, source and body move to a node of their own, joined to vss by a kit resistor of those squares that follows the corner's sheet resistance (sw_rnw) and the n-well temperature coefficients. The conduction of the accumulation layer itself and the path through the p+ junctions are left out, which would lower the resistance, and so is the pinching of the well under STI and p+, which would raise it. The kit's fixed body network stays in series, so the estimate leans towards a low Q. `bank_ac` now judges the same netlist as the macro, and the two groupings (one instance a finger or one a schematic transistor) differ by about 2 in Q instead of 12, the merged one lower.
 
 The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
 
