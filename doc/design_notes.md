@@ -72,6 +72,19 @@ The margins of the signed-off circuit are in the README. A wider ratio needs les
 | The rst_n bound into clk_div missed by 0.47 ns (slow) and 0.22 ns (fast) | A `set_max_delay` from an input port counts the port's 5 ns input delay, so a 5 ns bound left nothing for the path | The bound is 10 ns, and its comment says that it holds the input delay |
 | The flow's usual slow Liberty was not the slowest | At 1.60 V these cells are slower cold, so ss_100C_1v60 showed 0.72 ns of setup slack where ss_n40C_1v60 showed 0.45 ns | The flow repairs at and reports ss_n40C_1v60, which also matches the ss_cold corner |
 
+## Quadrature generator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| After iq_en rose the divider stayed dead for about 15 ns and took about 35 ns to settle | The clock gates recharged through 40 kohm rebias resistors from a 20 uA divider, and the L = 1 um switch driver took about 30 ns to charge 250 fF of extracted switch gates and wiring | About 10 kohm of rebias, a 90 uA divider and a W = 1, L = 0.15 driver bring I and Q within 0.1 degree of quadrature about 6 ns after the edge |
+| bias_n rose by about 31 mV for about 10 ns when iq_en rose | The tail and sink mirrors rest in triode with no drain voltage while off, and give up their gate charge onto bias_n as they enter saturation | No design change. The size note says so, and the benches measure 16 to 24 ns after the edge |
+| The current with iq_en low was 1.48 uA at ff_hot against at most 1 uA (`iq_block`, schematic) | Each W = 16 header leaked about 0.6 uA into its output, which the rest pull-down holds low | High-Vt headers and a high-Vt divider switch give 0.16 uA at ff_hot |
+| The I and Q swing fell from 0.96 V on the schematic to 0.61 V on the first extracted layout (`iq`, tt) | About 62 fF of wiring on each latch output, with the spines at the far edge and the output stages three rows away | The rows were reordered so that the latch outputs span four rows, and each spine stands beside the rows it serves: 43 fF a node and 0.68 V (`iq`, tt, extracted) |
+| The records of code 0 and code 7 were saved under each other's names | The ngspice control language reads `0_200` as a number, both in `if` and in `set` | The loop runs over plain numbers |
+| The block bench stopped with "LO edges do not span the I edges" | Its record ended exactly where its window ended, so no LO edge followed the last I edge | Each run goes on 1 ns past its window |
+
+The extracted generator loads each buffer output with 35.1 fF (20.5 fF on the schematic), about 9.5 fF of it the capacitance that Magic finds between the coupling MIM's plates, against the 30 fF planned for it. The buffer's swing rows hold with it. The layout adds a fixed phase offset of about 0.23 degrees between I and Q, because the Q latch nodes carry 0.6 to 1.5 fF more wiring than the I nodes.
+
 ## Real-number model
 
 | Failure | Cause | Fix |
