@@ -9,6 +9,12 @@ SystemVerilog measures every band code against a 40 MHz reference. A
 real-number SystemVerilog model, characterised from the extracted blocks at
 each corner, gives frequency, amplitude and phase noise for system work.
 
+For an image-reject receiver the macro also gives a quadrature LO. With
+iq_en high a CML master-slave divide-by-2, AC-coupled to the buffered LO,
+drives lo_i and lo_q at half the VCO frequency, with Q 90 degrees behind I.
+With iq_en low its tails and sinks are off and it draws leakage only. The
+direct LO on lo_p and lo_n is the same in both modes.
+
 The secondary has no DC path to the primary, so its centre tap takes vtune
 straight to the varactor gates. No bias resistor or coupling capacitor sits in
 the resonator, and the bank switch and varactor parasitics stay off the
@@ -35,7 +41,9 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 
   tank_p/n -> buffer -> lo_p/lo_n -> LO load
                      \-> AC coupling -> CML /2 -> CML /2 -> CML-to-CMOS
-                         -> TSPC /2 -> TSPC /2 -> clk_div (f/16)
+                     |   -> TSPC /2 -> TSPC /2 -> clk_div (f/16)
+                     \-> AC coupling -> CML master-slave /2 (iq_en)
+                         -> lo_i_p/n, lo_q_p/n (f/2, Q 90 degrees behind I)
   clk_div, ref_clk, test pins -> selftest -> band[2:0], scan_out, pass, done
 ```
 
@@ -131,8 +139,9 @@ than the project's extraction with one instance a schematic transistor
 rubvco needs the SKY130A kit under `$PDK_ROOT` (default /opt/pdk), ngspice
 45 with XSPICE and vlnggen, xschem, Magic, KLayout, Verilator, Icarus
 Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow)
-with Yosys, OpenROAD and OpenSTA, Python 3 with numpy (and matplotlib for
-the datasheet's plots), GNU make, and `signoff`, the sign-off command that
+with Yosys, OpenROAD and OpenSTA, Python 3 with numpy, KLayout's Python
+module (for the current-density table) and matplotlib (for the datasheet's
+plots), GNU make, and `signoff`, the sign-off command that
 judges every figure against the specification. Only SIGNOFF PASS is signed
 off.
 
@@ -174,11 +183,11 @@ with its reason.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 kicked in the upper-mode shape | band union, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage, lowest off-switch terminal |
+| sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 at 1.4 V kicked at their own upper-mode frequency | band union, least band overlap in LSB steps, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage, lowest off-switch terminal |
 | modes | tank, bias, buffer, AC of the primary with the core enabled | loop gain in the wanted and the upper mode |
 | phase_noise | tank, bias, buffer at every code and both tuning ends | phase noise at 1 MHz with F, QL, Rp and Ps of the worst point |
 | startup | tank, bias, buffer from an operating point with en low | settling time and tail-gate droop |
-| top | whole macro with the logic | frequency, division ratio, power, clk_div after en falls |
+| top | whole macro with the logic, direct LO and then the quadrature LO | frequency, division ratio, power in each LO mode, LO common mode, clk_div after en falls |
 | selftest | whole macro in test mode with the short gate | scan word against the edges counted in the retimed gate |
 | pushing | tank, bias, buffer at vdd +/- 50 mV | frequency pushing |
 | coil | coil model | L, Q and k at 2.44 GHz |
@@ -188,7 +197,13 @@ with its reason.
 | model_fit | blocks characterised, the model alone at every code | model band union, codes out of order, Kvco at mid band, amplitude at codes 0 and 7 |
 | logic | self-test RTL around the model and the reset test, in Icarus | failures, unknown outputs after reset |
 | flow | self-test RTL through the OpenROAD flow on sky130hd | setup and hold slack, routing violations |
-| supply | macro at code 3 with en high, en low and ibias removed (no row) | supply currents for the datasheet |
+| supply | macro at code 7 in each LO mode, and at code 3 with en low and with ibias removed | power at code 7 in both LO modes, supply currents for the datasheet |
+| iq | whole macro with the quadrature LO on, codes 0 and 7 at the tuning ends, then code 3 with iq_en rising | phase error of Q against I, image rejection, I and Q swing, division ratio, order of I and Q, VCO pulling |
+| iq_block | quadrature generator alone, driven by a differential sine at 2.44 GHz through 200 ohm, iq_en low then high | phase error and image rejection (also under mismatch), current with iq_en high and low |
+| symmetry | extracted core and bank, AC at codes 0 and 7 | capacitance to ground of tank_p, tank_n, sec_p and sec_n |
+| current_density | drawn core's GDS and the schematic's currents at code 7 (no corners) | worst ratio of current to the kit's electromigration limit on the tail-current path |
+| vtune_rail | macro with vtune at 0 V and at vdd (no row) | varactor, pair and switch oxide voltages for the absolute-maximum table |
+| band_change | macro stepped from code 3 to code 4, running and with en low (no row) | tail gate step, amplitude and start-up across the step |
 | core_gm | core fed through the coil, AC at 2.44 GHz (rubvco_core.toml) | negative conductance of the pair at the code-3 current |
 | bank_ac | bank, AC at 2.44 GHz (rubvco_bank.toml) | capacitance and Q at code 7 |
 
@@ -211,9 +226,9 @@ doc/design_notes.md records the three attempts.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: core, bias, bank, buffer, CML divider, CML-to-CMOS converter, TSPC divider |
+| xschem/ | leaf cells: core, bias, bank, buffer, CML divider, CML-to-CMOS converter, TSPC divider, quadrature generator |
 | spice/ | hand-written levels above them (tank, prescaler, macro) and the coil model |
-| layout/ | Magic Tcl scripts of the drawn core and bank, the finger merge and the layout plot |
+| layout/ | Magic Tcl scripts of the drawn core, bank and quadrature generator, the finger merge, the varactor well resistance, the current-density table and the layout plot |
 | rtl/ | self-test logic, its co-simulation wrapper and the real-number model |
 | flow/ | OpenROAD flow script, configuration and constraints of the self-test logic |
 | benches/ | ngspice decks and their shared harnesses |
