@@ -5,13 +5,13 @@ rubvco model characterisation, secondary side
 * model interpolates in vtune and in secondary amplitude.
 .include header.spice
 .include netlist.spice
-.param amp=1.2 freq=2.44e9 vtune=0.8
+.param amp=0.9 freq=2.44e9 vtune=0.8
 
 Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * differential drive around vtune through 1 ohm
-.subckt model_drive p n ct amp=1.2 freq=2.44e9
+.subckt model_drive p n ct amp=0.9 freq=2.44e9
 Vp dp ct sin(0 {amp/2} {freq})
 Vn dn ct sin(0 {-amp/2} {freq})
 Rp dp p 1
@@ -55,9 +55,9 @@ set wr_singlescale
 * A supply or temperature step (step_run set) needs only the amplitude that
 * the bank's slopes are taken at.
 if $?step_run
-  set amps = ( 1.2 )
+  set amps = ( 0.9 )
 else
-  set amps = ( 0.6 1.2 1.8 )
+  set amps = ( 0.4 0.9 1.4 )
 end
 foreach mv 200 400 600 800 1000 1200 1400
   alterparam vtune = $mv/1000

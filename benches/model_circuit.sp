@@ -1,8 +1,10 @@
 rubvco model comparison, transistor circuit
 * The macro as in the sweep (extracted core and bank, the other blocks
 * schematic, LO and clk_div loads) at the band codes and tuning voltages
-* that the model is compared at. Frequency and amplitude are taken over the
-* last half of each record, 20 ns after a 1 mA kick.
+* that the model is compared at, started by a 1 mA kick. Frequency and
+* amplitude are taken over the last half of each record (15 to 30 ns). At tt,
+* against 20 to 40 ns, that moved every frequency by 20 ppm at most and every
+* amplitude by 0.05% at most.
 .include header.spice
 .include netlist.spice
 .include levels.spice
@@ -41,7 +43,7 @@ foreach code $codes
     alterparam code=$code
     alterparam vtune_mv=$mv
     reset
-    tran 5p 40n
+    tran 5p 30n
     let tank_p = v(xdut.tank_p)
     let tank_n = v(xdut.tank_n)
     wrdata model_circuit_{$code}_{$mv}.txt tank_p tank_n

@@ -13,12 +13,12 @@ rubvco model characterisation, primary side
 .include levels.spice
 .include kit_cells.spice
 .include lo_load.spice
-.param amp=0.9 freq=2.44e9 tail_step_na=0
+.param amp=0.8 freq=2.44e9 tail_step_na=0
 
 Vdd vdd 0 {vdd}
 
 * differential drive around vdd through 1 ohm
-.subckt model_drive p n vdd amp=0.9 freq=2.44e9
+.subckt model_drive p n vdd amp=0.8 freq=2.44e9
 Vp dp vdd sin(0 {amp/2} {freq})
 Vn dn vdd sin(0 {-amp/2} {freq})
 Rp dp p 1
@@ -103,7 +103,7 @@ set wr_singlescale
 * Six cycles at 2.44 GHz settle the drive; the fit takes the last two. A
 * supply or temperature step (step_run set) needs neither the tail step nor
 * the noise runs.
-set amps = ( 0.6 0.9 1.2 )
+set amps = ( 0.4 0.8 1.2 )
 if $?step_run
   set steps = ( 0 )
 else
@@ -141,7 +141,7 @@ foreach step_na $steps
     echo "model primary characterisation at $amp V, tail step $step_na nA done"
     destroy all
   end
-  set amps = ( 0.9 )
+  set amps = ( 0.8 )
 end
 alterparam tail_step_na=0
 

@@ -15,8 +15,9 @@ Itest tank_n tank_p dc 0 ac {drive} pulse(0 {1m*kick} 0.5n 20p 20p 100p 1)
 * tail-gate step for the frequency sensitivity
 * 10 nA into the filter node raises the tail gate alone by about 1.3 mV
 * through the filter resistor (about 1.5% of tail current) and leaves the
-* buffer sinks where they are. At code 0, vtune 0.2 V, tt, it read a slope
-* 2% above the central one of -20 and +20 nA, and a 20 nA step 3.7% above.
+* buffer sinks where they are. At code 0, tt, against the central slope of
+* -20 and +20 nA, it read 4.4% high at vtune 0.2 V, where the term is small
+* (-136 dBc/Hz), and 1.4% low at 1.4 V, where it is largest.
 Itail_step 0 bias_tail dc {tail_step_na*1e-9}
 
 * enabled replica core into an AC short, for its noise and tail current

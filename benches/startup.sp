@@ -22,10 +22,12 @@ set wr_singlescale
 * current between the pair and its dummy branch. The record runs 45 ns past
 * the start-up limit, so a start-up inside the limit is measured and the post
 * script can check that the last tenth holds the amplitude of the tenth
-* before. The enable edge pulls the tail gate down by 1 to 2 mV, which the
-* filter gives back with its 1.6 us time constant, so the amplitude at the
-* end lies 1 to 2% under the fully settled one. At tt a final amplitude 5%
-* higher moved the 90% point by 1.5 ns at most, against a 200 ns limit.
+* before. At tt the enable edge pulls the tail gate down by 2.5 to 3.6 mV,
+* and it is still 2 to 3 mV low at the end of the record, because the filter
+* gives it back with its 1.6 us time constant. That is about 3% of tail
+* current, so the final amplitude lies a few percent under the fully settled
+* one. A final amplitude 5% higher moved the 90% point by 1.1 ns at most,
+* against a 200 ns limit.
 foreach code 0 7
   alterparam code=$code
   reset

@@ -34,8 +34,7 @@ def label_of(key):
 def circuit_run(folder, root, name, header, netlist, flags, points):
     """Run the macro in one folder and measure frequency and amplitude at each point."""
     place = os.path.join(folder, name)
-    model_blocks.prepare_folder(place, root, header, netlist,
-                                ("model_circuit.sp", "macro_harness.spice", "lo_load.spice", "band_bits.spice"))
+    model_blocks.prepare_folder(place, root, header, netlist, ("model_circuit.sp",))
     model_blocks.run_deck(place, "model_circuit.sp", flags)
     measured = {}
     for key in points:

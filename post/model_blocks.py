@@ -12,10 +12,10 @@ import measure
 
 DRIVE_HZ = 2.44e9
 FIT_CYCLES = 2
-PRIMARY_AMPS_V = (0.6, 0.9, 1.2)
+PRIMARY_AMPS_V = (0.4, 0.8, 1.2)
 CORE_STATES = 4
 BANK_TUNE_MV = (200, 400, 600, 800, 1000, 1200, 1400)
-BANK_AMPS_V = (0.6, 1.2, 1.8)
+BANK_AMPS_V = (0.4, 0.9, 1.4)
 CODES = 8
 COIL_POINTS = 9
 NOISE_POINTS = 11
@@ -23,9 +23,8 @@ SUPPLY_STEP_V = 0.05
 TEMP_STEP_C = 10.0
 SUPPLY_RANGE_V = (1.62, 1.98)
 TEMP_RANGE_C = (-40.0, 85.0)
-BANK_SLOPE_AMP_V = 1.2
+BANK_SLOPE_AMP_V = 0.9
 BIAS_OFFSET_HZ = 1.0e6
-IQ_DRIVE_AMP_V = 0.9
 IQ_CYCLES = 4
 
 # Quantities that carry supply and temperature slopes, each with its count.
@@ -67,6 +66,7 @@ LAYOUT = (
     ("load_g_s", len(PRIMARY_AMPS_V)),
     ("bank_vtune_v", len(BANK_TUNE_MV)),
     ("bank_amp_v", len(BANK_AMPS_V)),
+    ("bank_freq_hz", 1),
     ("bank_c_f", CODES * len(BANK_TUNE_MV) * len(BANK_AMPS_V)),
     ("bank_g_s", CODES * len(BANK_TUNE_MV) * len(BANK_AMPS_V)),
 ) + tuple((f"{name}_{suffix}", count) for name, count in SLOPED for suffix in SLOPE_SUFFIXES) + (
@@ -298,7 +298,30 @@ def run_deck(folder, deck, flags=()):
     measure.progress(f"model: {deck} done in {folder}")
 
 
-def prepare_folder(folder, root, header, netlist, bench_files):
+GENERATED_FILES = ("header.spice", "netlist.spice", "levels.spice", "kit_cells.spice")
+
+
+def bench_includes(root, decks):
+    """The decks and every bench file that they include, directly or through another bench file."""
+    found = []
+    waiting = list(decks)
+    while waiting:
+        name = waiting.pop(0)
+        if name in found or name in GENERATED_FILES:
+            continue
+        path = os.path.join(root, "benches", name)
+        if not os.path.isfile(path):
+            raise ModelError(f"bench file {path} missing")
+        found.append(name)
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) >= 2 and words[0].lower() == ".include" and "/" not in words[1]:
+                    waiting.append(words[1])
+    return found
+
+
+def prepare_folder(folder, root, header, netlist, decks):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "header.spice"), "w") as handle:
         handle.write(header)
@@ -307,7 +330,9 @@ def prepare_folder(folder, root, header, netlist, bench_files):
         handle.write(spice_levels(root))
     with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
         handle.write(kit_cells_line())
-    for name in bench_files:
+
+    # copy the decks with the harness files they include
+    for name in bench_includes(root, decks):
         shutil.copyfile(os.path.join(root, "benches", name), os.path.join(folder, name))
 
 
@@ -458,7 +483,7 @@ def characterise(folder, root="."):
     for name, text in headers.items():
         place = os.path.join(folder, name)
         stepped = name != "nominal"
-        prepare_folder(place, root, text, netlist, decks + ("lo_load.spice",))
+        prepare_folder(place, root, text, netlist, decks)
 
         # A stepped condition runs the bank at one amplitude and skips the noise and gm runs.
         for deck in decks:
@@ -475,7 +500,7 @@ def characterise(folder, root="."):
     place = os.path.join(folder, "nominal")
     if not re.search(r"^\.subckt\s+rubvco_iqdiv\b", open(netlist).read(), flags=re.MULTILINE | re.IGNORECASE):
         raise ModelError("the signoff netlist holds no rubvco_iqdiv, so the quadrature outputs cannot be characterised")
-    prepare_folder(place, root, header, netlist, ("model_iq.sp", "lo_load.spice"))
+    prepare_folder(place, root, header, netlist, ("model_iq.sp",))
     run_deck(place, "model_iq.sp")
     parameters.update(iq_fit(place))
     measure.progress(f"model: Q lags I by 90 {parameters['iq_phase_error_deg']:+.3f} degrees, gain error "
@@ -488,6 +513,7 @@ def characterise(folder, root="."):
         "primary_amp_v": PRIMARY_AMPS_V,
         "bank_vtune_v": np.array(BANK_TUNE_MV) / 1000.0,
         "bank_amp_v": BANK_AMPS_V,
+        "bank_freq_hz": DRIVE_HZ,
     })
     path = os.path.join(folder, "model.params")
     write_parameters(path, parameters, corner)

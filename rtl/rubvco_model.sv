@@ -60,7 +60,7 @@ module rubvco_model #(
   real core_itail_char[States], core_gm[States], bias_vn[States];
   real noise_freq[NoisePoints], core_noise[States*NoisePoints];
   real load_c_char[PrimaryAmps], load_g_char[PrimaryAmps];
-  real bank_vtune[Tunes], bank_amp[BankAmps];
+  real bank_vtune[Tunes], bank_amp[BankAmps], bank_freq;
   real bank_c_char[Codes*Tunes*BankAmps], bank_g_char[Codes*Tunes*BankAmps];
   real iq_phase_error, iq_gain_error;
 
@@ -139,6 +139,7 @@ module rubvco_model #(
     read_row(fd, "load_g_s", PrimaryAmps); foreach (load_g_char[i]) load_g_char[i] = row[i];
     read_row(fd, "bank_vtune_v", Tunes); foreach (bank_vtune[i]) bank_vtune[i] = row[i];
     read_row(fd, "bank_amp_v", BankAmps); foreach (bank_amp[i]) bank_amp[i] = row[i];
+    read_row(fd, "bank_freq_hz", 1); bank_freq = row[0];
     read_row(fd, "bank_c_f", Codes * Tunes * BankAmps); foreach (bank_c_char[i]) bank_c_char[i] = row[i];
     read_row(fd, "bank_g_s", Codes * Tunes * BankAmps); foreach (bank_g_char[i]) bank_g_char[i] = row[i];
     read_slopes(fd, "coil_l1_h", OffsetL1, CoilPoints);
@@ -198,6 +199,13 @@ module rubvco_model #(
     return fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
   endfunction
 
+  // Amplitude is carried past the characterised ends on the end segment,
+  // not clamped, so that the capacitance keeps its slope there and the tail
+  // current still moves the frequency.
+  function automatic real line_fraction(input real x, input real low, input real high);
+    return (x - low) / (high - low);
+  endfunction
+
   function automatic real blend(input real low, input real high, input real fraction);
     return low + fraction * (high - low);
   endfunction
@@ -251,7 +259,7 @@ module rubvco_model #(
     int i;
     real fraction;
     i = primary_index(amp);
-    fraction = clamp_fraction(amp, primary_amp[i], primary_amp[i+1]);
+    fraction = line_fraction(amp, primary_amp[i], primary_amp[i+1]);
     c_core = blend(core_c[state*PrimaryAmps+i], core_c[state*PrimaryAmps+i+1], fraction)
            + blend(load_c[i], load_c[i+1], fraction);
     g_load = blend(load_g[i], load_g[i+1], fraction);
@@ -263,7 +271,7 @@ module rubvco_model #(
     real fraction;
     t = tune_point < 0 ? 0 : (tune_point > Tunes - 1 ? Tunes - 1 : tune_point);
     a = bank_amp_index(amp);
-    fraction = clamp_fraction(amp, bank_amp[a], bank_amp[a+1]);
+    fraction = line_fraction(amp, bank_amp[a], bank_amp[a+1]);
     base = (code * Tunes + t) * BankAmps + a;
     return conductance ? blend(bank_g[base], bank_g[base+1], fraction) : blend(bank_c[base], bank_c[base+1], fraction);
   endfunction
@@ -355,8 +363,11 @@ module rubvco_model #(
       ratio = mode_ratio(w, l1, l2, k, c1, c2);
 
       // tank resistance at the primary: loads, bank and coil loss
+      // The bank loses its power in series resistances (varactor well, switch
+      // channels), so its conductance is moved from the characterisation
+      // frequency with the square of frequency.
       g_coil = w * w * (r1 * c1 * c1 + r2 * c2 * c2 * ratio * ratio);
-      rp = 1.0 / (g_load + ratio * ratio * g2 + g_coil);
+      rp = 1.0 / (g_load + ratio * ratio * g2 * (freq / bank_freq) ** 2 + g_coil);
 
       // Amplitude of the switching pair, (2/pi) Itail Rp, limited by the supply.
       // Half steps keep the amplitude and varactor loop from ringing.

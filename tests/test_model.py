@@ -57,11 +57,14 @@ def coupled_tank(l1, l2, coupling, c1, c2, r1, r2, g_load, g2, itail):
 
     The secondary-to-primary ratio comes from the secondary's own equation,
     v2 / v1 = w^2 M C1 / (1 - w^2 L2 C2), not from the primary's that the model uses.
+    The bank conductance g2 is given at the drive frequency and scales with the
+    square of frequency, as a series resistance's does.
     """
     freq = lower_mode_hz(c2, l1, c1, coupling, l2)
     omega = 2 * math.pi * freq
     ratio = omega ** 2 * coupling * math.sqrt(l1 * l2) * c1 / (1 - omega ** 2 * l2 * c2)
-    resistance = 1 / (g_load + ratio ** 2 * g2 + omega ** 2 * (r1 * c1 ** 2 + r2 * c2 ** 2 * ratio ** 2))
+    bank = g2 * (freq / model_blocks.DRIVE_HZ) ** 2
+    resistance = 1 / (g_load + ratio ** 2 * bank + omega ** 2 * (r1 * c1 ** 2 + r2 * c2 ** 2 * ratio ** 2))
     return freq, 2 / math.pi * itail * resistance, ratio
 
 
@@ -99,6 +102,7 @@ def ideal_parameters(l_henry=2e-9, coupling=0.8, c1=1e-12, c2=1e-12, itail=4e-3,
         "load_g_s": np.full(len(amps), g_load),
         "bank_vtune_v": tunes,
         "bank_amp_v": model_blocks.BANK_AMPS_V,
+        "bank_freq_hz": model_blocks.DRIVE_HZ,
         "bank_c_f": bank,
         "bank_g_s": np.full_like(bank, g2),
         "iq_phase_error_deg": phase_error,
@@ -233,6 +237,27 @@ def test_writer_rejects_wrong_length():
     parameters["coil_k"] = parameters["coil_k"][:-1]
     with tempfile.TemporaryDirectory() as folder:
         expect_error(model_blocks.write_parameters, os.path.join(folder, "short.params"), parameters, "tt")
+
+
+def test_bench_includes_follow_the_harness():
+    # A deck that includes a harness, which includes two more files, one of them twice.
+    with tempfile.TemporaryDirectory() as folder:
+        benches = os.path.join(folder, "benches")
+        os.makedirs(benches)
+        files = {
+            "deck.sp": "title\n.include header.spice\n.include harness.spice\n.include ../spice/levels.spice\n",
+            "harness.spice": ".include sources.spice\n.INCLUDE loads.spice\n",
+            "sources.spice": ".include loads.spice\n",
+            "loads.spice": "* loads\n",
+        }
+        for name, text in files.items():
+            with open(os.path.join(benches, name), "w") as handle:
+                handle.write(text)
+        found = model_blocks.bench_includes(folder, ("deck.sp",))
+        if found != ["deck.sp", "harness.spice", "sources.spice", "loads.spice"]:
+            raise AssertionError(f"bench files {found}")
+        os.remove(os.path.join(benches, "sources.spice"))
+        expect_error(model_blocks.bench_includes, folder, ("deck.sp",))
 
 
 def test_with_conditions_sets_one_line():
@@ -425,25 +450,31 @@ def test_model_supply_and_temperature_slopes():
 def test_model_bias_line_term():
     # The primary capacitance rises 0.2 pF a volt of amplitude, so the tail
     # current moves the frequency: 5 nV/rtHz on a 40 mS tail gate becomes FM.
-    itail, resistance, c_per_amp = 4e-3, 300.0, 0.2e-12
+    # At 1 mA the amplitude (0.19 V) lies below the characterised ones, where
+    # the capacitance must keep its slope.
+    resistance, c_per_amp = 300.0, 0.2e-12
+    middle = model_blocks.PRIMARY_AMPS_V[len(model_blocks.PRIMARY_AMPS_V) // 2]
 
     def frequency(current):
         amplitude = 2 / math.pi * current * resistance
-        return lower_mode_hz(1e-12, c1=1e-12 + c_per_amp * (amplitude - 0.9))
+        return lower_mode_hz(1e-12, c1=1e-12 + c_per_amp * (amplitude - middle))
 
-    hz_per_amp = (frequency(1.01 * itail) - frequency(itail)) / (0.01 * itail)
-    bias = 10 * math.log10(0.5 * (hz_per_amp * 0.04 * 5e-9 / 1e6) ** 2)
-    with tempfile.TemporaryDirectory() as folder:
-        result = run_ideal(folder, [(3, 0.8, 1.8, 27.0)], c1_per_amp=c_per_amp, vn=5e-9, gm=0.04)[0]
-        quiet = run_ideal(folder, [(3, 0.8, 1.8, 27.0)], c1_per_amp=c_per_amp, vn=0.0, gm=0.04)[0]
-    close(result["freq"], frequency(itail), 1e-6, "frequency")
-    if abs(result["bias"] - bias) > 0.01:
-        raise AssertionError(f"bias-line term {result['bias']:.3f}, wanted {bias:.3f} dBc/Hz")
-    total = 10 * math.log10(10 ** (result["leeson"] / 10) + 10 ** (bias / 10))
-    if abs(result["pn"] - total) > 0.01:
-        raise AssertionError(f"phase noise {result['pn']:.3f}, wanted the sum {total:.3f} dBc/Hz")
-    if abs(quiet["pn"] - quiet["leeson"]) > 1e-3 or abs(quiet["leeson"] - result["leeson"]) > 1e-3:
-        raise AssertionError("a quiet tail gate changed the phase noise")
+    for itail in (4e-3, 1e-3):
+        hz_per_amp = (frequency(1.01 * itail) - frequency(itail)) / (0.01 * itail)
+        bias = 10 * math.log10(0.5 * (hz_per_amp * 0.04 * 5e-9 / 1e6) ** 2)
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_ideal(folder, [(3, 0.8, 1.8, 27.0)], itail=itail, c1_per_amp=c_per_amp, vn=5e-9,
+                               gm=0.04)[0]
+            quiet = run_ideal(folder, [(3, 0.8, 1.8, 27.0)], itail=itail, c1_per_amp=c_per_amp, vn=0.0, gm=0.04)[0]
+        what = f"at {itail * 1e3:g} mA"
+        close(result["freq"], frequency(itail), 1e-6, f"frequency {what}")
+        if abs(result["bias"] - bias) > 0.01:
+            raise AssertionError(f"bias-line term {result['bias']:.3f}, wanted {bias:.3f} dBc/Hz {what}")
+        total = 10 * math.log10(10 ** (result["leeson"] / 10) + 10 ** (bias / 10))
+        if abs(result["pn"] - total) > 0.01:
+            raise AssertionError(f"phase noise {result['pn']:.3f}, wanted the sum {total:.3f} dBc/Hz {what}")
+        if abs(quiet["pn"] - quiet["leeson"]) > 1e-3 or abs(quiet["leeson"] - result["leeson"]) > 1e-3:
+            raise AssertionError(f"a quiet tail gate changed the phase noise {what}")
 
 
 def run_quadrature(folder, phase_error, gain_error):
