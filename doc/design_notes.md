@@ -29,6 +29,8 @@ The well resistance comes from layout/varactor_well.py, which runs after the fin
 
 The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
 
+The bias line adds phase noise of its own. The tail gate sees 4.4 nV/rtHz at 1 MHz behind the bias filter, whose resistor is L = 125 um for a corner near 100 kHz, and the frequency moves by up to 9.7 MHz/mA of tail current at code 0, vtune 0.2 V. At tt that point gives -118.8 dBc/Hz, from a Leeson term of -124.4 and a bias-line term of -120.2 dBc/Hz (`phase_noise`, tt, 2026-12-25). With the first release's 20 kohm filter (9.9 nV/rtHz) the sum would be near -113 dBc/Hz, past the -116 dBc/Hz stretch row. Start-up still settles in 11.5 ns at tt (`startup`), because the pair starts from the tail current and not from the filter.
+
 ### Coverage margin
 
 The design target is 25 MHz of margin at both ends of the union at every corner, on the extracted core. It was not reached. Three attempts are recorded, each with `sweep` at ss_cold and ff_hot:
@@ -83,6 +85,8 @@ The margins of the signed-off circuit are in the README. A wider ratio needs les
 | The records of code 0 and code 7 were saved under each other's names | The ngspice control language reads `0_200` as a number, both in `if` and in `set` | The loop runs over plain numbers |
 | The block bench stopped with "LO edges do not span the I edges" | Its record ended exactly where its window ended, so no LO edge followed the last I edge | Each run goes on 1 ns past its window |
 
+The planted layout fault had to be a slip that the phase-error row sees. A Q spine drawn outside every other spine moved the block's phase error by 0.05 degree, the Q latch output's tracks drawn out to the edge of the block gave 0.89 degree, and metal 1 probe pads of 25, 40 and 80 um on the latch output q_p (up to 56 fF more than on i_p) gave 1.16 to 1.46 degrees. The latch regenerates from both of its nodes, so a load on one of them moves the crossing little. These slips stay inside the 2 degree row, so the design with them still meets it, and they were not kept as faults. A 40 um probe pad on the output lo_q_p, where a source follower drives the mixer load, moves the phase error to 5.1 to 5.3 degrees (`signoff run signoff/rubvco_iqdiv.toml`, 2026-12-25) and is the planted fault. A Q load drawn longer than its I twin is caught by LVS, which compares resistor lengths, and is kept as a second fault.
+
 The extracted generator loads each buffer output with 35.1 fF (20.5 fF on the schematic), about 9.5 fF of it the capacitance that Magic finds between the coupling MIM's plates, against the 30 fF planned for it. The buffer's swing rows hold with it. The layout adds a fixed phase offset of about 0.23 degrees between I and Q, because the Q latch nodes carry 0.6 to 1.5 fF more wiring than the I nodes.
 
 ## Real-number model
@@ -96,6 +100,9 @@ The extracted generator loads each buffer output with 35.1 fF (20.5 fF on the sc
 | Icarus stopped with "$fscanf argument 3 is not assignable" | Icarus cannot scan into an element of a dynamic array, nor into variables declared in an unnamed initial block | Each value is scanned into a plain real and copied, and the file variables sit at module level |
 | The model's Kvco against vtune was a staircase of seven steps (datasheet plot from the signoff run on commit dfe6c5f) | The bank capacitance was interpolated linearly between tuning points 0.2 V apart, so its slope was constant within each step | The bank curve in vtune is a cubic Hermite curve through the characterised points, with slopes from the neighbouring points, which keeps Kvco continuous and leaves the points themselves unchanged |
 | The sensitivity header kept `.param vdd=1.85` and lost the next line | `\s*$` in a multi-line pattern also swallowed the newline | The pattern ends in `[ \t]*$` |
+| The model's bias-line term read about -141 dBc/Hz against -127 on the transistors, and -400 at some points | With the well resistance in the bank the amplitudes at tt (0.47 to 0.85 V) fell below the 0.6 V start of the amplitude grids, where the model clamped, so the tail current no longer moved its frequency | The grids start at 0.4 V, and the model carries the amplitude past the grid ends on the end segment. A test at 0.19 V fails if the grid is clamped |
+| The model's amplitude read up to 9.2% low (`model`, ss_cold, code 7, vtune 1.4 V) | The bank's conductance was measured at 2.44 GHz and used unchanged at 2.0 to 2.2 GHz, while the bank loses its power in series resistances, whose conductance goes with the square of frequency | The conductance is scaled by (f / 2.44 GHz) squared from a bank_freq_hz row. The worst error is 6.0% at tt, 5.7% at ss_cold and 5.1% at ff_hot (`model`, 2026-12-25) |
+| The model bench stopped when the bench harness was split | It copied a fixed list of bench files | It copies each deck with every file that the deck includes, with a test |
 
 The model reads up to 0.56% above the transistor circuit at every corner (`model` bench of the signoff run of 2026-12-25 on commit dfe6c5f, extracted core; up to 0.67% before the fit's window was mended). Each block is characterised with a pure sine at 2.44 GHz, while the oscillator's harmonics flow through the nonlinear capacitances and pull its frequency down a little (the Groszkowski shift), and the loss terms shift it by 0.06 to 0.19%. No correction is fitted, because the parameters must come from the blocks alone.
 
