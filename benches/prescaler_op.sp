@@ -2,7 +2,7 @@ rubvco prescaler operating point with a static input
 .include ../build/netlist/rubvco_bias.spice
 .include ../build/netlist/rubvco_buffer.spice
 .include ../spice/rubvco_prescaler.spice
-.include macro_harness.spice
+.include bench_sources.spice
 .param vtune_mv=800
 .csparam vdd={vdd}
 

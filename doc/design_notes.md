@@ -114,3 +114,4 @@ The model reads up to 0.56% above the transistor circuit at every corner (`model
 | The Leeson test read -122.20 dBc/Hz as the worst point | The code 7, 200 mV point (0.7 V at 2.4 GHz) was worse than the example point | That point now has 0.8 V, and its own value is checked against the formula |
 | `top` stopped with "record ends 149.9 ns after en falls, needs 150 ns" after the quadrature step was added | en falls at 180.05 ns, so a 330 ns record is 50 ps short of the 150 ns that the en-low count needs | The record is 332 ns |
 | The band-change bench read a start-up of 59.9 ns after en rose, at the very end of its record | `meas ... when diff=level rise=last` finds the last cycle in which the oscillating waveform crosses 90% of the final peak, not when the envelope first gets there | The bench takes the first rising crossing (`rise=1`), which for a growing envelope is the time to 90% of final amplitude |
+| `prescaler_op` printed "singular matrix: check node lo_q_p" and "Dynamic gmin stepping failed" before it found its operating point, and its headroom read 172 mV instead of 193 mV (tt) | The bench includes the bias, buffer and prescaler without the macro, and the shared harness had gained the quadrature LO loads, whose input nets then had no DC path | The bench includes only the shared sources, which hold the direct LO load |
