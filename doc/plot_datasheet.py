@@ -151,10 +151,98 @@ def plot_startup(run, output):
            "start-up envelope, extracted core", {"fontsize": 6})
 
 
+def plot_iq(run, output):
+    folder = bench_folder(run, "iq", "tt")
+    table = measure.read_table(folder, "iq_toggle.txt", ("time", "lo_p", "lo_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n"))
+    time = table["time"]
+    keep = time >= time[-1] - 2.5e-9
+    start = time[keep][0]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot((time[keep] - start) * 1e9, (table["lo_p"] - table["lo_n"])[keep], color="grey", linewidth=0.8, label="lo")
+    axes.plot((time[keep] - start) * 1e9, (table["lo_i_p"] - table["lo_i_n"])[keep], label="lo_i")
+    axes.plot((time[keep] - start) * 1e9, (table["lo_q_p"] - table["lo_q_n"])[keep], label="lo_q")
+    finish(figure, axes, output, "time (ns)", "differential output (V)",
+           "tt, code 3, vtune 0.8 V: extracted core, bank and quadrature generator", {"fontsize": 6})
+
+
+def bench_figures(run, bench, corner):
+    """The figures that a bench's post script printed at one corner."""
+    log = os.path.join(bench_folder(run, bench, corner), "post.log")
+    if not os.path.isfile(log):
+        raise measure.MeasureError(f"{log} missing")
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+            if found:
+                values[found.group(1)] = float(found.group(2))
+    return values
+
+
+def deck_figures(run, bench, corner):
+    """The figures that a deck printed into its run log at one corner."""
+    log = os.path.join(bench_folder(run, bench, corner), "run.log")
+    if not os.path.isfile(log):
+        raise measure.MeasureError(f"{log} missing")
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+            if found:
+                values[found.group(1)] = float(found.group(2))
+    return values
+
+
+def figure_of(values, name, where):
+    if name not in values:
+        raise measure.MeasureError(f"{where} has no figure {name}")
+    return values[name]
+
+
+def corner_table(run):
+    """Quadrature accuracy, power in each LO mode and LO common mode at each corner."""
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    rows = (
+        ("Phase error of Q against I, largest (deg)", "iq", "phase_error_deg", "{:.2f}", 1),
+        ("Image rejection, least (dB)", "iq", "irr_db", "{:.1f}", 1),
+        ("I and Q swing, least (V peak to peak)", "iq", "swing_vpp", "{:.3f}", 1),
+        ("Power, code 3, quadrature LO on (mW)", "top", "power_mw", "{:.2f}", 1),
+        ("Power, code 3, direct LO alone (mW)", "top", "power_direct_mw", "{:.2f}", 1),
+        ("Power, code 7, quadrature LO on (mW)", "supply", "power_code7_iq1_mw", "{:.2f}", 1),
+        ("Power, code 7, direct LO alone (mW)", "supply", "power_code7_iq0_mw", "{:.2f}", 1),
+        ("Supply current, code 7, quadrature LO on (mA)", "supply", "current_code7_iq1_ma", "{:.2f}", 1),
+        ("Supply current, code 7, direct LO alone (mA)", "supply", "current_code7_iq0_ma", "{:.2f}", 1),
+        ("Supply current, code 3, en low (mA)", "supply", "current_en_low_ma", "{:.2f}", 1),
+        ("Supply current, ibias removed (mA)", "supply", "current_no_ibias_ma", "{:.3f}", 1),
+        ("LO common mode on lo_p and lo_n (V)", "top", "lo_common_mode_v", "{:.3f}", 1),
+        ("Quadrature generator current, iq_en high (mA)", "iq_block", "current_ma", "{:.2f}", 1),
+        ("Quadrature generator current, iq_en low (uA)", "iq_block", "off_current_ua", "{:.3f}", 1),
+    )
+    for label, bench, name, form, scale in rows:
+        cells = []
+        for corner in CORNERS:
+            if bench == "supply":
+                values = deck_figures(run, bench, corner)
+            else:
+                values = bench_figures(run, bench, corner)
+            cells.append(form.format(scale * figure_of(values, name, f"{bench} at {corner}")))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 TABLE_START = "<!-- results table: written by doc/plot_datasheet.py from the run's spec/values.csv -->"
 TABLE_END = "<!-- end of results table -->"
+CORNER_START = "<!-- corner table: written by doc/plot_datasheet.py from the run's records -->"
+CORNER_END = "<!-- end of corner table -->"
 SOURCES = {
     "model_fit": "model",
+    "phase_noise": "extracted core and bank, other blocks schematic",
+    "startup": "extracted core and bank, other blocks schematic",
+    "pushing": "extracted core and bank, other blocks schematic",
+    "modes": "extracted core and bank, other blocks schematic",
+    "iq_block": "extracted quadrature generator",
+    "symmetry": "extracted core and bank",
+    "current_density": "drawn core (GDS)",
     "model": "model against extracted core",
     "logic": "RTL around the model (Icarus)",
     "flow": "routed logic (sky130hd)",
@@ -209,23 +297,29 @@ def results_table(run):
             raise measure.MeasureError(f"{path} has no value for row {name}")
         where, value = min(values[name], key=lambda item: margin(row, item[1]))
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench, "extracted core and bank, other blocks schematic")
+        source = SOURCES.get(bench, "extracted core, bank and quadrature generator, other blocks schematic")
         label = f"{name} (stretch)" if row.get("stretch") else name
         lines.append(f"| {label} | {limit_text(row)} | {value:.4g} | {margin(row, value):.3g} | {where} | {source} |")
     return "\n".join(lines)
+
+
+def replace_block(text, start, end, body, path):
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise measure.MeasureError(f"{path} lacks the markers {start}")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return head + start + "\n" + body + "\n" + end + tail
 
 
 def write_table(run):
     path = os.path.join(ROOT, "doc", "datasheet.md")
     with open(path) as handle:
         text = handle.read()
-    if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1:
-        raise measure.MeasureError(f"{path} lacks the results table markers")
-    head, rest = text.split(TABLE_START)
-    _, tail = rest.split(TABLE_END)
+    text = replace_block(text, TABLE_START, TABLE_END, results_table(run), path)
+    text = replace_block(text, CORNER_START, CORNER_END, corner_table(run), path)
     with open(path, "w") as handle:
-        handle.write(head + TABLE_START + "\n" + results_table(run) + "\n" + TABLE_END + tail)
-    measure.progress(f"plot_datasheet: wrote the results table of {path}")
+        handle.write(text)
+    measure.progress(f"plot_datasheet: wrote the results and corner tables of {path}")
 
 
 def main():
@@ -238,6 +332,7 @@ def main():
         ("datasheet_kvco.png", plot_kvco),
         ("datasheet_phase_noise.png", plot_phase_noise),
         ("datasheet_startup.png", plot_startup),
+        ("datasheet_iq.png", plot_iq),
     )
     try:
         for name, plot in plots:

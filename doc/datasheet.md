@@ -142,17 +142,22 @@ Primary amplitude after en rises, codes 0 and 7 at tt and ss_cold (`startup` ben
 
 The plots come from the records of the same run, and are drawn with the table by `python3 doc/plot_datasheet.py RUN_FOLDER`, here the clone's build/signoff/rubvco.
 
-## Supply current
+## Quadrature LO and supply
 
-The macro draws its current from vdd through the core, the buffer and prescaler sinks and the bias, all set by ibias. The table gives the macro's own supply current at code 3 and vtune 0.8 V, averaged over 40 to 60 ns of a transient (`supply` bench, extracted core and bank, other blocks schematic, `signoff sim signoff/rubvco.toml supply` of 2026-12-25 at each corner, with the deck and harness as committed in c71829c; the bench has no row, so `signoff run` does not run it). The LO load's own current and the self-test logic (RTL) are not included.
+With iq_en high the quadrature generator divides the buffered LO by 2 in a CML master-slave latch pair and drives lo_i and lo_q at half the VCO frequency (1.08 to 1.40 GHz over the corners), with lo_q 90 degrees behind lo_i. Each output is a source follower into its own mixer switching quad. Its input is AC-coupled to lo_p and lo_n and rebiased, and the direct LO on lo_p and lo_n stays in use in both modes. With iq_en low its tails and sinks are off, each latch rests with one output low, and it draws leakage only. Allow about 25 ns after iq_en rises before you use lo_i and lo_q, and expect the VCO to step by well under 1 MHz (row iq_pulling), which the PLL absorbs.
 
-| State | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) |
-|---|---|---|---|
-| en high | 8.56 mA | 8.34 mA | 8.74 mA |
-| en low | 8.46 mA | 8.25 mA | 8.62 mA |
-| ibias removed | 0.12 mA | 0.08 mA | 0.20 mA |
+The image rejection of a receiver driven by lo_i and lo_q follows from their phase and gain errors, IRR = 10 log10[(1 + 2g cos(phi) + g^2) / (1 - 2g cos(phi) + g^2)], with g the ratio of the two swings and phi the deviation of lo_q from 90 degrees behind lo_i.
 
-With en low the core's tail current is steered to vdd instead of being switched off, so that the tail gate does not move and the core restarts within the start-up time. The supply current therefore falls by only about 0.1 mA. To power the macro down, remove ibias. The macro then draws 0.08 to 0.20 mA with its mirrors off. Note that with ibias removed the buffer outputs rise towards vdd, and a mixer quad on lo_p and lo_n then draws current of its own (5.2 mA in the bench's LO load at tt).
+The table gives the figures at each corner from the same run as the results table: the `iq`, `top` and `iq_block` benches, and the `supply` bench for the code-7 power and the currents (extracted core, bank and quadrature generator, other blocks schematic). Power includes ibias and excludes the LO loads, which draw from the mixer's own supplies, and the self-test logic (RTL).
+
+<!-- corner table: written by doc/plot_datasheet.py from the run's records -->
+<!-- end of corner table -->
+
+![I and Q outputs at tt](datasheet_iq.png)
+
+The direct LO (grey) and the I and Q outputs at tt, code 3, vtune 0.8 V, after iq_en has risen (`iq` bench, extracted core, bank and quadrature generator).
+
+With en low the core's tail current is steered to vdd instead of being switched off, so that the tail gate does not move and the core restarts within the start-up time, and the supply current falls only a little. With ibias removed every mirror is off. Note that with ibias removed the buffer outputs rise towards vdd.
 
 ## Using the test mode
 
