@@ -113,16 +113,17 @@ passives against the transistors). Every row is met there but power at the
 fast, hot, high-supply crossing (22.47 mW, where the specification states
 power at tt only). The results are in doc/crossings.md.
 
-## Drawn core
+## Drawn blocks
 
-The core is drawn in Magic Tcl, one script a block, with Magic's device
+The core, the bank and the quadrature generator are drawn in Magic Tcl, one script a block, with Magic's device
 generators and explicit wires (`make layout`). The coils stay outside as
 their lumped model.
 
 | Cell | Size | Contents | Sign-off |
 |---|---|---|---|
-| rubvco_core | 61.0 x 105.8 um (6,457 um2) | pair interdigitated in one diffusion with end dummies, primary MIM, steering, tail and boost units in one array with dummies | `signoff run signoff/rubvco_core.toml`: DRC (Magic and KLayout) clean, LVS matched, pair conductance at the code-3 current 7.43 mS worst (ff_hot) against at least 5.8 mS |
+| rubvco_core | 61.0 x 111.7 um (6,816 um2) | pair interdigitated ABBA in one diffusion with end dummies, primary MIM in two anti-parallel halves, steering with every tail-current strip tapped at both ends and strapped in metal 2, tail and boost units in one array with dummies | `signoff run signoff/rubvco_core.toml`: DRC (Magic and KLayout) clean, LVS matched, pair conductance at the code-3 current 7.43 mS worst (ff_hot) against at least 5.8 mS |
 | rubvco_bank | 226.5 x 72.3 um (16,376 um2) | 12 varactors a side in one well, seven mirrored MIM and switch slices, bit drivers and per-bit off bias | `signoff run signoff/rubvco_bank.toml`: DRC clean, LVS matched, code-7 Q 42.0 worst (ss_cold) against at least 20 |
+| rubvco_iqdiv | 79.3 x 195.9 um (15,537 um2) | I and Q latches mirrored about one axis with dummies at the ends of each matched row, the clock fed as a balanced tree from the coupling MIMs, four identical output stages and their wires | `signoff run signoff/rubvco_iqdiv.toml`: DRC (Magic and KLayout) clean, LVS matched, phase error of the block alone 0.25 degree worst (tt) against at most 2 degrees |
 
 The analog configurations judge Magic's own extraction, with one device a
 finger. The kit's varactor model gives an instance more loss the more
@@ -133,6 +134,8 @@ than the project's extraction with one instance a schematic transistor
 ![rubvco_core](doc/layout_rubvco_core.png)
 
 ![rubvco_bank](doc/layout_rubvco_bank.png)
+
+![rubvco_iqdiv](doc/layout_rubvco_iqdiv.png)
 
 ## Getting started
 
