@@ -73,49 +73,87 @@ set mos_pfet sky130_fd_pr__pfet_01v8
 set mim sky130_fd_pr__cap_mim_m3_1
 set res sky130_fd_pr__res_high_po_0p35
 
-# draw the varactors, 6 columns and 2 rows a side
+# Draw each varactor as twelve devices of 2 fingers of 4 um in 48 columns
+# and 3 rows a side, each device in its own tap ring and neighbours sharing
+# a ring side. The accumulation charge under a gate reaches vss only
+# through the n-well to the nearest ring side, about 0.6 um away, so the
+# well's series resistance is about 10 ohm a schematic instance against 83
+# with 24 fingers in one ring. Fingers of 1 um would do as well but add a
+# gate contact for every micron of gate width, and that fixed capacitance
+# narrows the tuning range.
 puts "rubvco_bank: varactors"
-set var_w 13.19
+set var_w 2.10
 set var_h 6.19
-for {set col 0} {$col < 6} {incr col} {
-    set x [expr {$col * $var_w}]
-    place vp0_$col $mos_pfet $x 0 N w 4 l 0.15 nf 24 viagl 100 viagr 100
-    place vp1_$col $mos_pfet $x $var_h N w 4 l 0.15 nf 24 viagl 100 viagr 100
-    place vn0_$col $mos_pfet $x [expr {-$var_h}] upsidedown w 4 l 0.15 nf 24 viagl 100 viagr 100
-    place vn1_$col $mos_pfet $x [expr {-2 * $var_h}] upsidedown w 4 l 0.15 nf 24 viagl 100 viagr 100
+set var_cols 48
+set var_rows 3
+set var_x1 [expr {6 * 13.19}]
+set var_x0 [expr {$var_x1 - ($var_cols - 1) * $var_w - 2.63}]
 
-    # Join the gate contacts on m1 and the two straps of a device by two
-    # narrow m2 lines laid over gate fingers. Wider or more lines add about
-    # 1.3 fF a device to ground.
-    set origin_x [expr {$x + 0.265}]
-    foreach origin_y {0.265 6.455} {
-        both m1 [expr {$origin_x + 0.645}] [expr {$origin_y + 0.305}] [expr {$origin_x + 12.015}] [expr {$origin_y + 0.625}]
-        both m1 [expr {$origin_x + 0.645}] [expr {$origin_y + 5.035}] [expr {$origin_x + 12.015}] [expr {$origin_y + 5.355}]
-        both m1 [expr {$origin_x - 0.115}] [expr {$origin_y + 2.58}] [expr {$origin_x + 12.775}] [expr {$origin_y + 3.08}]
-        foreach finger {6 17} {
-            set x1 [expr {$origin_x + 0.68 + 0.48 * $finger}]
-            set x2 [expr {$x1 + 0.26}]
-            both m2 $x1 [expr {$origin_y + 0.305}] $x2 [expr {$origin_y + 5.355}]
-            both v1 $x1 [expr {$origin_y + 0.335}] $x2 [expr {$origin_y + 0.595}]
-            both v1 $x1 [expr {$origin_y + 5.065}] $x2 [expr {$origin_y + 5.325}]
+# Keep the sec_p and sec_n rows 1 um apart, which cuts the coupling
+# between their outer gate collectors by 40%.
+set var_y0 0.5
+set var_top [expr {$var_y0 + $var_rows * $var_h}]
+for {set col 0} {$col < $var_cols} {incr col} {
+    set x [expr {$var_x0 + $col * $var_w}]
+    set cx [expr {$x + 1.315}]
+    for {set row 0} {$row < $var_rows} {incr row} {
+        place vp${row}_$col $mos_pfet $x [expr {$var_y0 + $row * $var_h}] N w 4 l 0.15 nf 2
+        place vn${row}_$col $mos_pfet $x [expr {-$var_y0 - ($row + 1) * $var_h}] upsidedown w 4 l 0.15 nf 2
+
+        # lift the lower and upper gate contacts to m2
+        set cy [expr {$var_y0 + $row * $var_h + 3.095}]
+        both m1 [expr {$cx - 0.44}] [expr {$cy - 2.48}] [expr {$cx - 0.04}] [expr {$cy - 2.175}]
+        both m1 [expr {$cx + 0.04}] [expr {$cy + 2.175}] [expr {$cx + 0.44}] [expr {$cy + 2.48}]
+        both v1 [expr {$cx - 0.37}] [expr {$cy - 2.45}] [expr {$cx - 0.11}] [expr {$cy - 2.19}]
+        both v1 [expr {$cx + 0.11}] [expr {$cy + 2.19}] [expr {$cx + 0.37}] [expr {$cy + 2.45}]
+
+        # Join the outer contact rows of the outer rows to the collectors on
+        # every twelfth column only. Each line over a device adds about 0.7 fF
+        # to ground.
+        if {$col % 12 == 5} {
+            if {$row == 0} {
+                both m2 [expr {$cx - 0.37}] [expr {$cy - 2.45}] [expr {$cx - 0.11}] [expr {$cy + 2.45}]
+            } elseif {$row == $var_rows - 1} {
+                both m2 [expr {$cx + 0.11}] [expr {$cy - 2.45}] [expr {$cx + 0.37}] [expr {$cy + 2.45}]
+            }
         }
     }
 
-    # collect the gates between the rows
-    both v1 [expr {$origin_x + 0.9}] 5.33 [expr {$origin_x + 11.7}] 5.59
-    both v1 [expr {$origin_x + 0.9}] 6.79 [expr {$origin_x + 11.7}] 7.05
-    foreach type {v2 v3 v4} { bvia $type [expr {$origin_x + 5.0}] 5.5 [expr {$origin_x + 7.5}] 6.88 }
+    # stack up to metal 5 on every sixth column
+    if {$col % 6 == 1} {
+        for {set row 1} {$row < $var_rows} {incr row} {
+            set edge [expr {$var_y0 + $row * $var_h}]
+            foreach type {v2 v3 v4} { bvia $type [expr {$cx - 0.9}] [expr {$edge - 0.69}] [expr {$cx + 0.9}] [expr {$edge + 0.69}] }
+        }
+    }
 }
-both m2 0.5 5.3 78.7 7.08
 
-# tie the rings to vss
-for {set col 1} {$col < 6} {incr col} {
-    set x [expr {$col * $var_w}]
-    rect m1 [expr {$x - 0.38}] -12.23 [expr {$x + 0.38}] 12.23
+# collect the gates between the rows and along the outer contact rows
+for {set row 1} {$row < $var_rows} {incr row} {
+    set edge [expr {$var_y0 + $row * $var_h}]
+    both m2 [expr {$var_x0 + 0.5}] [expr {$edge - 0.905}] [expr {$var_x1 - 0.44}] [expr {$edge + 0.905}]
 }
-rect m1 0.15 -22.5 0.38 22.5
-rect m1 78.76 -12.23 78.99 12.23
-rect nwell 0 -12.38 [expr {6 * $var_w}] 12.38
+foreach y [list [expr {$var_y0 + 0.645}] [expr {$var_top - 0.905}]] {
+    both m2 [expr {$var_x0 + 0.5}] $y [expr {$var_x1 - 0.44}] [expr {$y + 0.26}]
+}
+
+# Tie the ring sides to a vss strap along the middle of each row, which
+# also takes the diffusions. The m1 stops 0.9 um short of the ring corners
+# because m1 there, under and beside the gate collectors, added about
+# 20 fF a side.
+set ring_top [expr {$var_top - 0.15}]
+for {set row 0} {$row < $var_rows} {incr row} {
+    set cy [expr {$var_y0 + $row * $var_h + 3.095}]
+    both m1 [expr {$var_x0 + 0.15}] [expr {$cy - 0.25}] [expr {$var_x1 - 0.15}] [expr {$cy + 0.25}]
+    for {set side 0} {$side <= $var_cols} {incr side} {
+        set x [expr {$var_x0 + 0.265 + $side * $var_w}]
+        both m1 [expr {$x - 0.145}] [expr {$cy - 1.96}] [expr {$x + 0.145}] [expr {$cy + 1.96}]
+        both viali [expr {$x - 0.085}] [expr {$cy - 1.9}] [expr {$x + 0.085}] [expr {$cy + 1.9}]
+    }
+}
+rect m1 [expr {$var_x0 + 0.15}] -22.5 [expr {$var_x0 + 0.38}] 22.5
+rect m1 [expr {$var_x1 - 0.38}] [expr {-$ring_top}] [expr {$var_x1 - 0.15}] $ring_top
+rect nwell $var_x0 [expr {-$var_top}] $var_x1 $var_top
 
 # draw the slices
 puts "rubvco_bank: units and switches"
@@ -193,12 +231,15 @@ for {set bit 0} {$bit < 3} {incr bit} {
 }
 
 # Route the secondary on metal 5, with the ports where the varactor and unit
-# currents divide. The strip over the varactors is of least width and only
-# stacks down at each device, because continuous m3 and m4 under it added
-# about 10 fF a side in extraction.
+# currents divide. The strips over the varactors are of least width and
+# stack down only on every sixth column, because continuous m3 and m4 under
+# them added about 10 fF a side in extraction.
 foreach sign {1 -1} {
-    rect m5 0.5 [expr {$sign * 5.37}] 83.0 [expr {$sign * 7.01}]
-    rect m5 80.0 [expr {$sign * 5.37}] 83.0 [expr {$sign * 20.4}]
+    for {set row 1} {$row < $var_rows} {incr row} {
+        set edge [expr {$var_y0 + $row * $var_h}]
+        rect m5 [expr {$var_x0 + 0.5}] [expr {$sign * ($edge - 0.82)}] 83.0 [expr {$sign * ($edge + 0.82)}]
+    }
+    rect m5 80.0 [expr {$sign * ($var_y0 + $var_h - 0.82)}] 83.0 [expr {$sign * 20.4}]
     rect m5 80.0 [expr {$sign * 8.6}] 83.2 [expr {$sign * 20.4}]
     for {set i 0} {$i < 7} {incr i} {
         set xc [expr {$slice_x0 + $i * $pitch}]
@@ -357,7 +398,7 @@ rect m1 [expr {$tile_x + 2.385}] 49.3 226.5 49.8
 rect nwell [expr {$tile_x + 2.235}] [expr {$band_y0 + 10.4 + 0.33}] [expr {$tile_x + 6.945}] [expr {$band_y0 + 20.8 + 4.52}]
 
 # close the vss rails
-both m1 0.15 22.0 225.7 22.5
+both m1 [expr {$var_x0 + 0.15}] 22.0 225.7 22.5
 rect m1 225.2 -22.5 225.7 22.5
 
 # label the ports and probed nets

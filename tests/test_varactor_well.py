@@ -44,6 +44,16 @@ def test_distant_ring_adds_resistance():
     assert far > 1.3 * near > 0, (near, far)
 
 
+def test_narrow_ring_conducts_across_its_short_side():
+    # Gates 1.29 wide and 4 tall, 0.56 from either side of a ring 5.49 tall. Across x alone the
+    # well reads (0.56 / 2 + 1.29 / 12) / H squares, with H between the ring's height (0.0706) and
+    # the gates' (0.0969). Turned by 90 degrees it must read the same.
+    upright = varactor_well.mean_potential_squares((-1.205, -2.745, 1.205, 2.745), (-0.645, -2, 0.645, 2))
+    turned = varactor_well.mean_potential_squares((-2.745, -1.205, 2.745, 1.205), (-2, -0.645, 2, 0.645))
+    assert abs(upright - turned) < 1e-6 * upright, (upright, turned)
+    assert 0.0706 < upright < 0.0969, upright
+
+
 def test_gate_area_outside_ring_fails():
     for gates in ((-1, -1, 2, 0.5), (0.5, 0.5, 0.5, 0.8)):
         try:
@@ -106,14 +116,17 @@ def test_command_fails_on_missing_or_garbled_gds():
 
 
 def test_drawn_bank_when_built():
-    # On the built bank, every varactor finger of 4 x 0.15 um must read about one square.
+    # On the built bank each varactor device holds 2 fingers of 4 x 0.15 um in its own ring, with
+    # 0.56 um of well from the gates to either ring side. Across x alone that reads
+    # (0.56 / 2 + 0.81 / 12) / H squares, H between the ring's height 5.49 and the gates' 4.
     gds = os.path.join(ROOT, "build", "layout", "rubvco_bank.gds")
     if not os.path.exists(gds):
         raise AssertionError(f"{gds} is missing: run make layout first")
     cells = [cell for cell in varactor_well.read_varactor_cells(gds) if cell["finger_width"] == 4.0]
-    assert cells, "no varactor of 4 um fingers in the bank"
-    for cell in cells:
-        assert 0.8 < cell["finger_squares"] < 1.6 and cell["fingers"] == 24, cell
+    assert len(cells) == 1, cells
+    cell = cells[0]
+    assert cell["fingers"] == 2 and cell["length"] == 0.15, cell
+    assert 0.0633 < cell["device_squares"] < 0.0869, cell
 
 
 def main():

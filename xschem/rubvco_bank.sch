@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {rubvco bank} -380 -760 0 0 0.5 0.5 {}
-T {varactors: 12 x W=96 L=0.15 a side, accumulation mode, well and diffusions on vss, about 1.5 bank steps of tuning} -360 -560 0 0 0.2 0.2 {}
+T {varactors: 12 x W=96 L=0.15 a side, accumulation mode, well and diffusions on vss, about 1.5 bank steps of tuning. Each drawn as 12 devices of 2 fingers of 4 um, each in its own n-tap ring, so that the well path from any gate to a tap is about 0.6 um (24 fingers in one ring left the code-7 Q under 20)} -360 -560 0 0 0.2 0.2 {}
 T {off bias: a divider on each inverted bit control, vdd/2 while the bit is off and ground while it is on, so an on bit never pulls another bit's bias down} 500 -560 0 0 0.2 0.2 {}
 T {unit: 0.3 pF MIM a side, W=64 L=0.15 switch for Q near 36, 1, 2 and 4 units for the three bits} -360 -320 0 0 0.2 0.2 {}
 T {pull-downs: hold the switch terminals at vss while on} -360 -300 0 0 0.2 0.2 {}
