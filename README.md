@@ -122,14 +122,18 @@ their lumped model.
 | Cell | Size | Contents | Sign-off |
 |---|---|---|---|
 | rubvco_core | 61.0 x 111.7 um (6,816 um2) | pair interdigitated ABBA in one diffusion with end dummies, primary MIM in two anti-parallel halves, steering with every tail-current strip tapped at both ends and strapped in metal 2, tail and boost units in one array with dummies | `signoff run signoff/rubvco_core.toml`: DRC (Magic and KLayout) clean, LVS matched, pair conductance at the code-3 current 7.43 mS worst (ff_hot) against at least 5.8 mS |
-| rubvco_bank | 226.5 x 72.3 um (16,376 um2) | 12 varactors a side in one well, seven mirrored MIM and switch slices, bit drivers and per-bit off bias | `signoff run signoff/rubvco_bank.toml`: DRC clean, LVS matched, code-7 Q 42.0 worst (ss_cold) against at least 20 |
+| rubvco_bank | 248.7 x 72.3 um (17,980 um2) | 12 varactors a side, each as 12 devices of two 4 um fingers in shared n-tap rings, seven mirrored MIM and switch slices with each switch as two mirrored halves, bit drivers and per-bit off bias | `signoff run signoff/rubvco_bank.toml`: DRC clean, LVS matched, code-7 Q 26.9 worst (ss_cold) against at least 20, with the well resistance of the drawn varactors |
 | rubvco_iqdiv | 79.3 x 195.9 um (15,537 um2) | I and Q latches mirrored about one axis with dummies at the ends of each matched row, the clock fed as a balanced tree from the coupling MIMs, four identical output stages and their wires | `signoff run signoff/rubvco_iqdiv.toml`: DRC (Magic and KLayout) clean, LVS matched, phase error of the block alone 0.25 degree worst (tt) against at most 2 degrees |
 
-The analog configurations judge Magic's own extraction, with one device a
-finger. The kit's varactor model gives an instance more loss the more
-fingers it holds, so that extraction reads the bank's Q higher (48.9 at tt)
-than the project's extraction with one instance a schematic transistor
-(37.3), which the macro's benches simulate.
+The benches and the bank's own configuration simulate the project's
+extraction: Magic's netlist and capacitances with the fingers of each
+schematic transistor merged into one instance, and, for the bank, the
+n-well resistance between each varactor's gates and its tap ring, computed
+from the drawn geometry and the kit's n-well sheet resistance
+(layout/varactor_well.py). In accumulation the varactor's charge reaches
+vss only through that well, so the varactors are drawn as two-finger
+devices in shared tap rings, which keeps every gate within 0.56 um of a
+tap (doc/design_notes.md).
 
 ![rubvco_core](doc/layout_rubvco_core.png)
 
