@@ -23,13 +23,22 @@ later notes say when the core and the bank are extracted.
 | With the bank drawn too, the union at the two corners spanned only 2.220 (ff_hot) to 2.544 GHz (ss_cold), and at 1.90 nH it was 2.283 to 2.616 GHz, 17 and 16 MHz inside the limits (`sweep`, extracted core and bank) | The bank's secondary wiring holds 149 fF a side to ground, most of it the varactors' own poly and gate straps, against the 40 fF estimate. Fixed capacitance narrows the tuning ratio, and the MIM corners spread code 7 (11.5% from ss_cold to ff_hot) more than code 0 (7.5%) | See the next entry for the margin. The coil inductance sets where the union sits |
 | The upper-mode loop gain was 0.614 at the ss_passive_low crossing, over the 0.6 row (`modes`, extracted core and bank, coil at 1.90 nH, k = 0.8) | Low capacitors leave less primary capacitance against the upper mode, while the slow, cold pair has the most gm per unit current | The coil coupling is 0.85, inside the 0.7 to 0.92 of stacked coils (Integrated Inductors and Transformers, section 4.2). The smaller leakage inductance lowers the upper mode's impedance, so the upper-mode gain fell to 0.453 there and the wanted-mode gain rose to 2.54 at ss_cold (`modes`). The inductance is 1.853 nH to centre the union again |
 | Merging every finger of a varactor into one instance (W = 1152, nf = 288) read a bank Q of 11.4 at code 7, against 48.9 for Magic's single fingers and 32.8 for the schematic (`bank_ac`, tt) | The kit's model gives an accumulation-mode pfet a loss that grows with the finger count of one instance, so the count per instance changes the tank Q | The project's extraction merges fingers into one instance a schematic transistor (W = 96, nf = 24 for a varactor), which reads 37.3. The rest of the difference to the schematic is its nrd and nrs |
-| With the varactor's n-well resistance drawn into the extraction, the bank's Q at code 7 fell to 17.4 at tt and 13.6 at ss_cold against at least 20 (`bank_ac` on the merged bank), and the least primary amplitude at tt to 0.455 V against 0.6 V (`sweep`, tt, code 1, vtune 1.4 V) | In accumulation the charge under a pfet varactor's gates reaches vss only through the n-well to the n-tap ring, about 2.7 um of well along each 4 um finger, about 83 ohm for a 24-finger device. Grouping the fingers in the netlist had hidden this loss behind the kit's fixed body network | FIX_VARACTOR |
+| With the varactor's n-well resistance drawn into the extraction, the bank's Q at code 7 fell to 17.4 at tt and 13.6 at ss_cold against at least 20 (`bank_ac` on the merged bank), and the least primary amplitude at tt to 0.455 V against 0.6 V (`sweep`, tt, code 1, vtune 1.4 V) | In accumulation the charge under a pfet varactor's gates reaches vss only through the n-well to the n-tap ring, about 2.7 um of well along each 4 um finger, about 83 ohm for a 24-finger device. Grouping the fingers in the netlist had hidden this loss behind the kit's fixed body network | Each varactor instance (W = 96, nf = 24) is drawn as 12 devices of two 4 um fingers, neighbours sharing a side of their n-tap rings, so every gate lies within 0.56 um of well from a tap: about 11 ohm an instance instead of 83. The bank's Q at code 7 is 32.5, 26.9 and 37.9 at tt, ss_cold and ff_hot (`signoff run signoff/rubvco_bank.toml`). See the attempts below |
 
 The well resistance comes from layout/varactor_well.py, which runs after the finger merge on the bank's netlist. It reads each p-channel device inside an n-tap ring from the drawn GDS, with its gate area and the ring's inner rectangle. The well inside the ring is a uniform sheet of the kit's n-well sheet resistance, held at vss along the ring's inner edge, and the gate current enters evenly over the gate area, because the 0.48 um finger pitch is small against the finger. The series resistance is the current-weighted mean potential over the total current, a double sine series on the ring's rectangle, and it is written in squares for each instance in proportion to its share of the fingers, so it does not depend on how fingers are grouped. Each varactor's drain, source and body move to a node of their own, joined to vss by a kit resistor of those squares that follows the corner's sheet resistance (sw_rnw) and the n-well temperature coefficients. The conduction of the accumulation layer itself and the path through the p+ junctions are left out, which would lower the resistance, and so is the pinching of the well under STI and p+, which would raise it. The kit's fixed body network stays in series, so the estimate leans towards a low Q. `bank_ac` now judges the same netlist as the macro, and the two groupings (one instance a finger or one a schematic transistor) differ by about 2 in Q instead of 12, the merged one lower.
 
 The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
 
 The bias line adds phase noise of its own. The tail gate sees 4.4 nV/rtHz at 1 MHz behind the bias filter, whose resistor is L = 125 um for a corner near 100 kHz, and the frequency moves by up to 9.7 MHz/mA of tail current at code 0, vtune 0.2 V. At tt that point gives -118.8 dBc/Hz, from a Leeson term of -124.4 and a bias-line term of -120.2 dBc/Hz (`phase_noise`, tt, 2026-12-25). With the first release's 20 kohm filter (9.9 nV/rtHz) the sum would be near -113 dBc/Hz, past the -116 dBc/Hz stretch row. Start-up still settles in 11.5 ns at tt (`startup`), because the pair starts from the tail current and not from the filter.
+
+The varactor drawing took four attempts after the well resistance went into the extraction, each with `bank_ac` and `sweep` at ss_cold (`--samples 0`):
+
+1. Fingers of 1 um (nf = 96) in rows of 24-finger devices gave Q 33.7, 28.3 and 39.2 at tt, ss_cold and ff_hot, but every micron of gate needed its own gate contact, and the secondary's fixed capacitance to vss rose from 149 to 416 fF a side. The bank's code-7 capacitance read 2.005 pF at ss_cold against at most 2.0 pF, so the drawing was dropped without a sweep.
+2. Three-finger devices of 4 um, each in its own ring (32 x 3 a side), gave Q 30.5, 25.0 and 35.9 with 28.7 fF more differential fixed capacitance. At ss_cold the least amplitude read 0.591 V against 0.6 V and the top of the union 2.5877 GHz against 2.60 GHz.
+3. Two-finger devices sharing ring sides (48 x 3 a side), with shorter metal 1 on the ring sides, gave Q 32.6, 27.0 and 38.0 and 18.8 fF more fixed capacitance: 0.627 V and 2.5926 GHz at ss_cold.
+4. The same with fewer gate risers and via stacks, and 1 um between the sec_p and sec_n rows, adds 13.5 fF: Q 32.5, 26.9 and 37.9, least amplitude 0.720 V at tt and 0.628 V at ss_cold, and the top of the union 2.5956 GHz at ss_cold, 4.4 MHz short. The top of the band moves about 0.49 MHz per fF of fixed secondary capacitance there.
+
+The union was then recentred with the coil at 1.838 nH (Rdc 2.472 ohm, the same Q), about 0.8% less inductance than the 1.853 nH before.
 
 ### Coverage margin
 
