@@ -165,23 +165,9 @@ def plot_iq(run, output):
            "tt, code 3, vtune 0.8 V: extracted core, bank and quadrature generator", {"fontsize": 6})
 
 
-def bench_figures(run, bench, corner):
-    """The figures that a bench's post script printed at one corner."""
-    log = os.path.join(bench_folder(run, bench, corner), "post.log")
-    if not os.path.isfile(log):
-        raise measure.MeasureError(f"{log} missing")
-    values = {}
-    with open(log) as handle:
-        for line in handle:
-            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-            if found:
-                values[found.group(1)] = float(found.group(2))
-    return values
-
-
-def deck_figures(run, bench, corner):
-    """The figures that a deck printed into its run log at one corner."""
-    log = os.path.join(bench_folder(run, bench, corner), "run.log")
+def printed_figures(run, bench, corner, log_name):
+    """The "name = value" lines that a bench printed into one of its logs at one corner."""
+    log = os.path.join(bench_folder(run, bench, corner), log_name)
     if not os.path.isfile(log):
         raise measure.MeasureError(f"{log} missing")
     values = {}
@@ -221,10 +207,8 @@ def corner_table(run):
     for label, bench, name, form, scale in rows:
         cells = []
         for corner in CORNERS:
-            if bench == "supply":
-                values = deck_figures(run, bench, corner)
-            else:
-                values = bench_figures(run, bench, corner)
+            # the supply deck prints its own figures, the others through their post scripts
+            values = printed_figures(run, bench, corner, "run.log" if bench == "supply" else "post.log")
             cells.append(form.format(scale * figure_of(values, name, f"{bench} at {corner}")))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines)

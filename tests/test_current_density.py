@@ -6,6 +6,8 @@ import sys
 import tempfile
 
 import klayout.db as kdb
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runner  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "current_density.py")
@@ -113,19 +115,5 @@ def test_missing_or_garbled_input_fails():
             assert "worst_ratio" not in result.stdout, name
 
 
-def main():
-    tests = [(name, test) for name, test in sorted(globals().items()) if name.startswith("test_")]
-    failed = 0
-    for name, test in tests:
-        try:
-            test()
-            print(f"pass {name}", flush=True)
-        except Exception as error:  # noqa: BLE001
-            failed += 1
-            print(f"FAIL {name}: {error!r}", flush=True)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    runner.run_tests(globals())

@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 import tempfile
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runner  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "post", "symmetry.py")
@@ -57,19 +59,5 @@ def test_missing_or_garbled_input_fails():
         assert code != 0 and not figures, (lines, write)
 
 
-def main():
-    tests = [(name, test) for name, test in sorted(globals().items()) if name.startswith("test_")]
-    failed = 0
-    for name, test in tests:
-        try:
-            test()
-            print(f"pass {name}", flush=True)
-        except Exception as error:  # noqa: BLE001
-            failed += 1
-            print(f"FAIL {name}: {error!r}", flush=True)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    runner.run_tests(globals())

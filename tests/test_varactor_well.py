@@ -10,6 +10,8 @@ SCRIPT = os.path.join(ROOT, "layout", "varactor_well.py")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import varactor_well  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runner  # noqa: E402
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -129,19 +131,5 @@ def test_drawn_bank_when_built():
     assert 0.0633 < cell["device_squares"] < 0.0869, cell
 
 
-def main():
-    tests = [(name, test) for name, test in sorted(globals().items()) if name.startswith("test_")]
-    failed = 0
-    for name, test in tests:
-        try:
-            test()
-            print(f"pass {name}", flush=True)
-        except Exception as error:  # noqa: BLE001
-            failed += 1
-            print(f"FAIL {name}: {error!r}", flush=True)
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    runner.run_tests(globals())
