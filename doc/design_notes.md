@@ -48,6 +48,15 @@ The design target is 25 MHz of margin at both ends of the union at every corner,
 2. Coil at 1.90 nH with the extracted core and bank: 17 and 16 MHz.
 3. One third more varactor (16 devices a side, added to the extracted bank with its wiring scaled) widened the tuning ratio by 0.6%, which would give about 23 MHz at each end. The least primary amplitude fell to 0.587 V at ss_cold, code 7, vtune 1.4 V, under the 0.6 V of the amplitude row, because the varactors are the lossiest part of the tank. The change was not kept.
 
+With the varactor's well resistance modelled and the varactors redrawn for it, the margins shrank again. The design target is now 40 MHz at both ends of the union, at least 1.5 LSB steps of overlap between adjacent bands at every corner and a least amplitude of 0.65 V, inside the power budget. With the coil at 1.838 nH the `sweep` runs of 2026-12-25 (`--samples 0`, extracted core, bank and quadrature generator) give:
+
+| Corner | Union | Margin at the binding end | Least overlap | Least amplitude |
+|---|---|---|---|---|
+| ss_cold | 2.048 to 2.606 GHz | 6.1 MHz (high end) | 2.08 steps | 0.627 V |
+| ff_hot | 2.285 to 2.808 GHz | 15.5 MHz (low end) | 1.46 steps | 0.837 V |
+
+None of the three targets is met at every corner, while every row is. No attempt at a wider union was made in this release. The two levers recorded above both cost what is short now: more varactor costs amplitude, and a wider LSB costs overlap at ff_hot, where the bands already overlap by only 1.46 steps. The next attempt is less fixed capacitance on the secondary, the varactor gate straps and tap-ring metal that the well repair added (13.5 fF a side).
+
 The margins of the signed-off circuit are in the README. A wider ratio needs less fixed capacitance on the secondary (a varactor drawn with less gate-strap area) or more tail current at codes 6 and 7 to pay for more varactor.
 
 
