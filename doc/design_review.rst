@@ -242,10 +242,14 @@ the row says otherwise.
        bank's own sign-off judged a different netlist from the macro's.
      - medium
      - The project's extraction adds a well resistance from the drawn
-       geometry and the kit's n-well sheet resistance, ``bank_ac`` reads
-       the netlist that the macro simulates, and the macro is signed off on
-       the lower Q.
-     - ``bank_ac`` in signoff/rubvco_bank.toml on the merged bank.
+       geometry and the kit's n-well sheet resistance
+       (layout/varactor_well.py), ``bank_ac`` reads the netlist that the
+       macro simulates, and the macro is signed off on the lower Q. With
+       the well modelled the code-7 Q fell to 13.6 at ss_cold, so the
+       varactors are now drawn as two-finger devices in shared tap rings,
+       which keeps every gate within 0.56 um of a tap (Q 26.9 at ss_cold).
+     - ``bank_ac`` in signoff/rubvco_bank.toml on the merged bank, row
+       ``bank_q_code7``; tests/test_varactor_well.py.
    * - 21
      - The finger merge gave a shorted dummy Magic's whole common diffusion
        on top of the shares already given to its neighbours, about 45 fF
