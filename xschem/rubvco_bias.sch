@@ -7,8 +7,8 @@ E {}
 T {rubvco bias} -380 -360 0 0 0.5 0.5 {}
 T {reference: 4 units of W=8 L=1 at 25 uA each, gate is bias_n for every sink} 100 -220 0 0 0.2 0.2 {}
 T {input resistor: keeps the reference pin off the sink gate charge} 100 -260 0 0 0.2 0.2 {}
-T {filter resistor: about 125 kohm, corner near 100 kHz, so its own noise on the tail gate at 1 MHz is near 4.5 nV/rtHz} 100 -60 0 0 0.2 0.2 {}
-T {filter capacitor: 3.2 pF, about 12.7 pF with the tail gates, time constant near 1.6 us, so five of them fit in a 10 us wake-up} 400 -100 0 0 0.2 0.2 {}
+T {filter resistor: about 500 kohm, corner near 25 kHz, so its own noise on the tail gate at 1 MHz is near 2.2 nV/rtHz, which keeps the bias-line term of the phase noise under the core's at ff_hot} 100 -60 0 0 0.2 0.2 {}
+T {filter capacitor: 3.2 pF, about 12.7 pF with the tail gates, time constant near 6.4 us} 400 -100 0 0 0.2 0.2 {}
 C {ipin.sym} -360 -280 0 0 {name=p1 lab=ibias}
 C {opin.sym} -360 -250 0 0 {name=p2 lab=bias_tail}
 C {opin.sym} -360 -220 0 0 {name=p3 lab=bias_n}
@@ -23,7 +23,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R1 W=0.35 L=4 model=res_high
 C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=bias_n}
 C {lab_pin.sym} 180 -200 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R2 W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l8 lab=bias_n}
 C {lab_pin.sym} 0 30 0 0 {name=l9 lab=bias_tail}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=vss}

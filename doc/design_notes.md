@@ -29,16 +29,7 @@ The well resistance comes from layout/varactor_well.py, which runs after the fin
 
 The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
 
-The bias line adds phase noise of its own. The tail gate sees 4.4 nV/rtHz at 1 MHz behind the bias filter, whose resistor is L = 125 um for a corner near 100 kHz, and the frequency moves by up to 9.7 MHz/mA of tail current at code 0, vtune 0.2 V. At tt that point gives -118.8 dBc/Hz, from a Leeson term of -124.4 and a bias-line term of -120.2 dBc/Hz (`phase_noise`, tt, 2026-12-25). With the first release's 20 kohm filter (9.9 nV/rtHz) the sum would be near -113 dBc/Hz, past the -116 dBc/Hz stretch row. Start-up still settles in 11.5 ns at tt (`startup`), because the pair starts from the tail current and not from the filter.
-
-The varactor drawing took four attempts after the well resistance went into the extraction, each with `bank_ac` and `sweep` at ss_cold (`--samples 0`):
-
-1. Fingers of 1 um (nf = 96) in rows of 24-finger devices gave Q 33.7, 28.3 and 39.2 at tt, ss_cold and ff_hot, but every micron of gate needed its own gate contact, and the secondary's fixed capacitance to vss rose from 149 to 416 fF a side. The bank's code-7 capacitance read 2.005 pF at ss_cold against at most 2.0 pF, so the drawing was dropped without a sweep.
-2. Three-finger devices of 4 um, each in its own ring (32 x 3 a side), gave Q 30.5, 25.0 and 35.9 with 28.7 fF more differential fixed capacitance. At ss_cold the least amplitude read 0.591 V against 0.6 V and the top of the union 2.5877 GHz against 2.60 GHz.
-3. Two-finger devices sharing ring sides (48 x 3 a side), with shorter metal 1 on the ring sides, gave Q 32.6, 27.0 and 38.0 and 18.8 fF more fixed capacitance: 0.627 V and 2.5926 GHz at ss_cold.
-4. The same with fewer gate risers and via stacks, and 1 um between the sec_p and sec_n rows, adds 13.5 fF: Q 32.5, 26.9 and 37.9, least amplitude 0.720 V at tt and 0.628 V at ss_cold, and the top of the union 2.5956 GHz at ss_cold, 4.4 MHz short. The top of the band moves about 0.49 MHz per fF of fixed secondary capacitance there.
-
-The union was then recentred with the coil at 1.838 nH (Rdc 2.472 ohm, the same Q), about 0.8% less inductance than the 1.853 nH before.
+The bias line adds phase noise of its own, because the tail current moves the frequency by up to 17.7 MHz/mA (ff_hot, code 0, vtune 0.2 V). With the bias filter's resistor at L = 125 um (about 125 kohm, a corner near 100 kHz) the tail gate saw 4.4 nV/rtHz at 1 MHz, and ff_hot gave -113.8 dBc/Hz at that point, a bias-line term of -114.2 on a Leeson term of -124.0, past the -116 dBc/Hz stretch row (`signoff run` on a clean clone of b9c7515, 2026-12-25). The resistor's own thermal noise dominates there, and behind the filter it falls as one over the square root of the resistance. The resistor is now L = 500 um (about 500 kohm, a corner near 25 kHz): 2.6 nV/rtHz and -118.6 dBc/Hz at ff_hot, with a bias-line term of -120.0 (`phase_noise`, ff_hot, 2026-12-25). The filter's time constant is then about 6.4 us, which the tail gate never sees in normal use, because en steers the tail current and leaves the gate where it is. With the first release's 20 kohm filter (9.9 nV/rtHz) the sum would be near -110 dBc/Hz.
 
 ### Coverage margin
 
