@@ -29,7 +29,7 @@ The well resistance comes from layout/varactor_well.py, which runs after the fin
 
 The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at vtune 1.4 V (about 1.85 V at ff_hot), now that the gate clamp holds the on bank switches about 0.1 V under the supply.
 
-The bias line adds phase noise of its own, because the tail current moves the frequency by up to 17.7 MHz/mA (ff_hot, code 0, vtune 0.2 V). With the bias filter's resistor at L = 125 um (about 125 kohm, a corner near 100 kHz) the tail gate saw 4.4 nV/rtHz at 1 MHz, and ff_hot gave -113.8 dBc/Hz at that point, a bias-line term of -114.2 on a Leeson term of -124.0, past the -116 dBc/Hz stretch row (`signoff run` on a clean clone of b9c7515, 2026-12-25). The resistor's own thermal noise dominates there, and behind the filter it falls as one over the square root of the resistance. The resistor is now L = 500 um (about 500 kohm, a corner near 25 kHz): 2.6 nV/rtHz and -118.6 dBc/Hz at ff_hot, with a bias-line term of -120.0 (`phase_noise`, ff_hot, 2026-12-25). The filter's time constant is then about 6.4 us, which the tail gate never sees in normal use, because en steers the tail current and leaves the gate where it is. With the first release's 20 kohm filter (9.9 nV/rtHz) the sum would be near -110 dBc/Hz.
+The bias line adds phase noise of its own, because the tail current moves the frequency by up to 17.7 MHz/mA (ff_hot, code 0, vtune 0.2 V). With the bias filter's resistor at L = 125 um (about 125 kohm, a corner near 100 kHz) the tail gate saw 4.4 nV/rtHz at 1 MHz, and ff_hot gave -113.8 dBc/Hz at that point, a bias-line term of -114.2 on a Leeson term of -124.0, past the -116 dBc/Hz stretch row (`signoff run` on a clean clone of b9c7515, 2026-12-25). The resistor's own thermal noise dominates there, and behind the filter it falls as one over the square root of the resistance. The resistor is now L = 500 um (about 500 kohm, a corner near 25 kHz): 2.6 nV/rtHz and -118.6 dBc/Hz at ff_hot, with a bias-line term of -120.0 (`phase_noise`, ff_hot, 2026-12-25). The filter's time constant is then about 6.4 us, which the tail gate never sees in normal use, because en steers the tail current and leaves the gate where it is.
 
 ### Coverage margin
 
