@@ -50,68 +50,49 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), lists every row with its
-limit, result, margin, corner and source, and shows the tuning curves, Kvco,
-phase noise per code and the start-up envelope.
+limit, result, margin, corner and source, with a table of the quadrature
+figures, power and supply current at each corner, and shows the tuning
+curves, Kvco, phase noise per code, the start-up envelope and the I and Q
+outputs.
 
-The binding figures come from the drawn core: the project's extraction of
-rubvco_core and rubvco_bank (Magic's netlist and capacitances, with the
-fingers of each schematic transistor merged into one instance), put back
-with the coil model, while the bias, buffer and prescaler stay schematic
+The binding figures come from the drawn blocks: the project's extraction of
+rubvco_core, rubvco_bank and rubvco_iqdiv (Magic's netlist and capacitances,
+with the fingers of each schematic transistor merged into one instance, and
+the n-well resistance of the varactors), put back with the coil model,
+while the bias, buffer and prescaler stay schematic
 (xschem cells netlisted with junction areas). The model is characterised
 from the same netlists at each corner. Each figure is the worst over tt,
 ss_cold and ff_hot (or over the eight mismatch samples at tt, or tt alone
-where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit c71829c (2026-12-25), verdict SIGNOFF PASS.
+where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit CI_COMMIT (2026-12-25), verdict SIGNOFF PASS.
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Lower end of the band union | at most 2.30 GHz | 2.283 GHz | ff_hot |
-| Upper end of the band union | at least 2.60 GHz | 2.618 GHz | ss_cold |
-| Band union at tt | 2.17 to 2.76 GHz targeted | 2.157 to 2.720 GHz | tt |
-| Band union under mismatch | at most 2.30, at least 2.60 GHz | 2.158 to 2.720 GHz | tt, 8 samples |
-| Least buffer output, peak to peak | at least 0.6 V | 1.073 V | ss_cold |
-| Points outside the wanted mode | 0 | 0 | every corner |
-| Phase noise at 1 MHz (Leeson-form estimate) | at most -110 dBc/Hz | -123.6 dBc/Hz | ff_hot, code 1, vtune 1.4 V |
-| Start-up to 90% of final amplitude | at most 200 ns | 12.1 ns | ss_cold |
-| Frequency of the whole circuit at code 3, 0.8 V | 2.3 to 2.6 GHz | 2.445 GHz | tt |
-| Division ratio of the whole circuit | 15.99 to 16.01 | 16.000 | every corner |
-| Total power including ibias | at most 22 mW | 15.74 mW | tt |
-| Short-gate count against counted edges | 0 | 0 | tt |
-| Supply pushing | at most 30 MHz/V | 6.6 MHz/V | ff_hot |
-| Model frequency against the transistors, codes 0, 3, 7 at 0.2, 0.8, 1.4 V | at most 1.5% | 0.56% | tt, code 0, vtune 0.2 V |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus |
-| Setup and hold slack of the routed logic (clk_div at 200 MHz, 5% derate) | at least 0 ns | 0.472 ns, 0.075 ns | sky130hd slow and fast corners |
-| Detailed-routing violations of the logic | 0 | 0 | sky130hd |
-| Loop gain in the wanted mode | at least 2 | 2.53 | ss_cold |
-| Loop gain in the upper mode | at most 0.6 | 0.39 | ff_hot |
-| Primary amplitude, peak differential | 0.6 to 1.3 V | 0.705 to 1.183 V | ss_cold, ff_hot |
-| Largest voltage across a gate oxide | at most 2.0 V | 1.908 V | ff_hot |
-| Lowest terminal of an off bank switch in the sweep | at least 0 V | 0.299 V | ss_cold |
-| Least DC bias of an off bank switch (`bank_op`) | at least 0.6 V | 0.802 V | ss_cold |
-| Largest division error over the sweep | at most 0.01 | 0.0024 | ss_cold |
-| clk_div edges after en falls | 0 | 0 | every corner |
-| Least Vds - Vdsat in the prescaler | at least 50 mV | 72 mV | ss_cold |
-| Parked converter input beyond its trip point | at least 30 mV | 91 mV | tt, 8 samples |
-| Coil Q at 2.44 GHz, primary and secondary | 9.8 to 10.2 | 10.01 and 9.97 | coil model |
-| Model band union (`model_fit`) | at most 2.30, at least 2.60 GHz | 2.286 and 2.632 GHz | ff_hot, ss_cold |
+RESULTS_TABLE
 
-The band union clears its limits by 17 MHz at the low end (ff_hot) and 18
-MHz at the high end (ss_cold). The design aimed at 25 MHz at both ends and
-did not reach it, because the drawn bank adds about 150 fF a side of fixed
-capacitance to the secondary. doc/design_notes.md records the three
-attempts. The largest oxide voltage is on a bank switch of an on bit at the
-1.98 V supply of ff_hot, whose gate a clamp in its driver holds about 0.1 V
-under the supply.
+The band union clears its limits by 15.5 MHz at the low end (ff_hot) and
+6.1 MHz at the high end (ss_cold). The design aims at 40 MHz at both ends,
+at least 1.5 LSB steps of overlap between adjacent bands (1.46 at ff_hot)
+and a least amplitude of 0.65 V (0.627 V at ss_cold), and reaches none of
+the three. The drawn bank holds about 177 fF a side of fixed capacitance on
+the secondary, and the varactors, drawn for a short well path, are the
+lossiest part of the tank. doc/design_notes.md records the attempts. The
+largest oxide voltage is on a bank switch of an on bit at the 1.98 V supply
+of ff_hot, whose gate a clamp in its driver holds about 0.1 V under the
+supply.
 
 Phase noise is a Leeson-form estimate from an AC sweep of the loaded tank,
 .noise of the running core and the transient amplitude at every band code
-and both tuning ends, because ngspice has no periodic noise analysis. The
+and both tuning ends, because ngspice has no periodic noise analysis, plus
+the bias-line term: the tail-gate noise from .noise of the bias block times
+the measured frequency sensitivity to tail current, as narrowband FM. The
 method is in doc/measurement.md.
 
 Every bench but selftest also ran once, outside CI, at four crossing
 corners (slow and cold at high supply, fast and hot at low supply, and the
-passives against the transistors). Every row is met there but power at the
-fast, hot, high-supply crossing (22.47 mW, where the specification states
-power at tt only). The results are in doc/crossings.md.
+passives against the transistors), on the first release's circuit. Every
+row was met there but power at the fast, hot, high-supply crossing, which
+counted the bench's LO load. With the LO load AC-coupled, `top` and
+`supply` were run again at that crossing, where the macro draws 20.43 mW at
+code 7 with the quadrature LO on. The other benches were not run again at
+the crossings. The results are in doc/crossings.md.
 
 ## Drawn blocks
 
@@ -184,8 +165,8 @@ on every configuration in signoff/, and prints signoff/pending.
 
 `signoff run signoff/rubvco.toml` holds every bench figure against the
 limits at tt, ss_cold and ff_hot, with eight fixed-seed mismatch samples
-where matching matters. signoff/rubvco_core.toml and signoff/rubvco_bank.toml
-check each drawn block alone. An item still open stands in signoff/pending
+where matching matters. signoff/rubvco_core.toml, signoff/rubvco_bank.toml and
+signoff/rubvco_iqdiv.toml check each drawn block alone. An item still open stands in signoff/pending
 with its reason.
 
 | Bench | Circuit | Figures |
@@ -218,16 +199,29 @@ Each configuration also plants slips with `[[fault]]` entries: the coil
 model with the full resistance in one half of the primary (caught by the
 primary Q row), the coil model with one coupling line left out (caught by
 the model's band union row `model_union_low`), the falling-count rule of
-the self-test made non-strict (caught by the logic bench), and a tail unit
-of the core wired to the wrong bus (caught by LVS).
+the self-test made non-strict (caught by the logic bench), a tail unit
+of the core wired to the wrong bus (caught by LVS), a probe pad left on the
+quadrature generator's lo_q_p output (invisible to LVS, caught by the
+block's phase-error row) and one Q load of the generator drawn longer than
+its I twin (caught by LVS, which compares resistor lengths).
 
 ## Open items
 
-signoff/pending holds one project row: power at the crossing of fast
-transistors with high passives at 85 C and 1.98 V (22.47 mW), where the
-specification states power at tt only. The design target of 25 MHz of
-margin at both ends of the band union is not reached (17 and 18 MHz), and
-doc/design_notes.md records the three attempts.
+signoff/pending is empty: every row of the specification and of the
+project is met on the extracted core, bank and quadrature generator. These
+are not met or not built:
+
+- The design targets of the band union (40 MHz of margin at both ends, at
+  least 1.5 LSB steps of overlap at every corner and a least amplitude of
+  0.65 V) are not reached. They are targets, not rows, and the figures are
+  above.
+- The quadrature generator loads each buffer output with 35.1 fF on its
+  extracted layout, against the 30 fF planned. The buffer's swing rows hold
+  with it.
+- The macro has no power-down. With en low the core's tail current is
+  steered, and the macro still draws 7.2 mA at tt.
+- The bias, buffer and prescaler are not drawn yet, so they are simulated as
+  schematics with estimated wire loads.
 
 ## Layout of the repository
 

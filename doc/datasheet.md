@@ -74,55 +74,76 @@ A charge pump that rails at vdd exceeds the vtune limit. Clamp the loop filter a
 
 ## Results
 
-Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core and bank, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis. The table comes from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit c71829c (2026-12-25) (verdict SIGNOFF PASS).
+Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core, bank and quadrature generator, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance, and the n-well resistance of the varactors), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis, plus the bias-line term (the tail-gate noise from .noise of the bias block times the frequency sensitivity to tail current, as narrowband FM). The table comes from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit CI_COMMIT (2026-12-25) (verdict SIGNOFF PASS).
 
 <!-- results table: written by doc/plot_datasheet.py from the run's spec/values.csv -->
 | Row | Limit | Result | Margin | Where | Source |
 |---|---|---|---|---|---|
-| coverage_low | at most 2.3 GHz | 2.283 | 0.0168 | ff_hot | extracted core and bank, other blocks schematic |
-| coverage_high | at least 2.6 GHz | 2.618 | 0.0179 | ss_cold | extracted core and bank, other blocks schematic |
-| buffer_swing | at least 0.6 V | 1.073 | 0.473 | ss_cold | extracted core and bank, other blocks schematic |
-| tank_mode | at most 0 runs | 0 | 0 | tt | extracted core and bank, other blocks schematic |
-| coverage_low_mismatch | at most 2.3 GHz | 2.158 | 0.142 | tt sample 3 | extracted core and bank, other blocks schematic |
-| coverage_high_mismatch | at least 2.6 GHz | 2.72 | 0.12 | tt sample 1 | extracted core and bank, other blocks schematic |
-| buffer_swing_mismatch | at least 0.6 V | 1.153 | 0.553 | tt sample 4 | extracted core and bank, other blocks schematic |
-| phase_noise | at most -110 dBc/Hz | -123.6 | 13.6 | ff_hot | extracted core and bank, other blocks schematic |
-| phase_noise_stretch (stretch) | at most -116 dBc/Hz | -123.6 | 7.62 | ff_hot | extracted core and bank, other blocks schematic |
+| coverage_low | at most 2.3 GHz | 2.284 | 0.0155 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_high | at least 2.6 GHz | 2.606 | 0.00612 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| buffer_swing | at least 0.6 V | 0.9374 | 0.337 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| tank_mode | at most 0 runs | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_low_mismatch | at most 2.3 GHz | 2.158 | 0.142 | tt sample 3 | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_high_mismatch | at least 2.6 GHz | 2.711 | 0.111 | tt sample 1 | extracted core, bank and quadrature generator, other blocks schematic |
+| buffer_swing_mismatch | at least 0.6 V | 1.02 | 0.42 | tt sample 5 | extracted core, bank and quadrature generator, other blocks schematic |
+| phase_noise | at most -110 dBc/Hz | -113.8 | 3.77 | ff_hot | extracted core and bank, other blocks schematic |
+| phase_noise_stretch (stretch) | at most -116 dBc/Hz | -113.8 | -2.23 | ff_hot | extracted core and bank, other blocks schematic |
 | startup | at most 200 ns | 12.09 | 188 | ss_cold | extracted core and bank, other blocks schematic |
-| function_typical | 2.3 to 2.6 GHz | 2.445 | 0.145 | tt | extracted core and bank, other blocks schematic |
-| function_corners | 15.99 to 16.01 ratio | 16 | 0.00984 | ff_hot | extracted core and bank, other blocks schematic |
-| power | at most 22 mW | 15.74 | 6.26 | tt | extracted core and bank, other blocks schematic |
-| selftest_count | at most 0 counts | 0 | 0 | tt | extracted core and bank, other blocks schematic |
-| pushing_stretch (stretch) | at most 30 MHz/V | 6.59 | 23.4 | ff_hot | extracted core and bank, other blocks schematic |
-| model_agreement | at most 1.5 % | 0.5606 | 0.939 | tt | model against extracted core |
+| function_typical | 2.3 to 2.6 GHz | 2.44 | 0.14 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| function_corners | 15.99 to 16.01 ratio | 16 | 0.00971 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| power | at most 22 mW | 16.56 | 5.44 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| selftest_count | at most 0 counts | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| pushing_stretch (stretch) | at most 30 MHz/V | 6.76 | 23.2 | ff_hot | extracted core and bank, other blocks schematic |
+| model_agreement | at most 1.5 % | 0.5751 | 0.925 | ff_hot | model against extracted core |
 | logic_bench | at most 0 checks | 0 | 0 | tt | RTL around the model (Icarus) |
 | logic_reset | at most 0 outputs | 0 | 0 | tt | RTL around the model (Icarus) |
-| flow_setup | at least 0 ns | 0.4717 | 0.472 | tt | routed logic (sky130hd) |
-| flow_hold | at least 0 ns | 0.0746 | 0.0746 | tt | routed logic (sky130hd) |
+| flow_setup | at least 0 ns | 0.4617 | 0.462 | tt | routed logic (sky130hd) |
+| flow_hold | at least 0 ns | 0.0944 | 0.0944 | tt | routed logic (sky130hd) |
 | flow_route | at most 0 violations | 0 | 0 | tt | routed logic (sky130hd) |
 | coil_q_primary | 9.8 to 10.2 | 10.01 | 0.186 | tt | coil model |
-| coil_q_secondary | 9.8 to 10.2 | 9.969 | 0.169 | tt | coil model |
-| loop_gain_wanted | at least 2 | 2.533 | 0.533 | ss_cold | extracted core and bank, other blocks schematic |
-| loop_gain_upper | at most 0.6 | 0.3882 | 0.212 | ff_hot | extracted core and bank, other blocks schematic |
-| division_everywhere | at most 0.01 | 0.002449 | 0.00755 | ss_cold | extracted core and bank, other blocks schematic |
-| amplitude_max | at most 1.3 V | 1.183 | 0.117 | ff_hot | extracted core and bank, other blocks schematic |
-| amplitude_min | at least 0.6 V | 0.7049 | 0.105 | ss_cold | extracted core and bank, other blocks schematic |
-| oxide_max | at most 2 V | 1.908 | 0.0915 | ff_hot | extracted core and bank, other blocks schematic |
-| clk_div_static_en_low | at most 0 edges | 0 | 0 | tt | extracted core and bank, other blocks schematic |
-| off_switch_min | at least 0 V | 0.2986 | 0.299 | ss_cold | extracted core and bank, other blocks schematic |
+| coil_q_secondary | 9.8 to 10.2 | 9.968 | 0.168 | tt | coil model |
+| loop_gain_wanted | at least 2 | 2.387 | 0.387 | ss_cold | extracted core and bank, other blocks schematic |
+| loop_gain_upper | at most 0.6 | 0.3799 | 0.22 | ff_hot | extracted core and bank, other blocks schematic |
+| division_everywhere | at most 0.01 | 0.001393 | 0.00861 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| amplitude_max | at most 1.3 V | 1.138 | 0.162 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| amplitude_min | at least 0.6 V | 0.6269 | 0.0269 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| oxide_max | at most 2 V | 1.909 | 0.0905 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| clk_div_static_en_low | at most 0 edges | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| off_switch_min | at least 0 V | 0.3401 | 0.34 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
 | bank_off_bias | at least 0.6 V | 0.8016 | 0.202 | ss_cold | extracted bank |
 | prescaler_headroom | at least 50 mV | 71.94 | 21.9 | ss_cold | schematic (bias, buffer, prescaler) |
-| converter_parked_margin | at least 30 mV | 90.91 | 60.9 | tt sample 5 | schematic (bias, buffer, prescaler) |
-| converter_parked_output | at most 0.18 V | 1.116e-06 | 0.18 | tt sample 4 | schematic (bias, buffer, prescaler) |
-| model_union_low | at most 2.3 GHz | 2.286 | 0.0142 | ff_hot | model |
-| model_union_high | at least 2.6 GHz | 2.632 | 0.0321 | ss_cold | model |
+| converter_parked_margin | at least 30 mV | 89.4 | 59.4 | tt sample 6 | schematic (bias, buffer, prescaler) |
+| converter_parked_output | at most 0.18 V | 1.028e-06 | 0.18 | tt sample 5 | schematic (bias, buffer, prescaler) |
+| model_union_low | at most 2.3 GHz | 2.286 | 0.0141 | ff_hot | model |
+| model_union_high | at least 2.6 GHz | 2.62 | 0.0199 | ss_cold | model |
 | model_band_order | at most 0 codes | 0 | 0 | tt | model |
-| model_kvco | 60 to 240 MHz/V | 89.48 | 29.5 | ff_hot | model |
-| model_amplitude_code0 | 0.6 to 1.3 V | 1.08 | 0.22 | ff_hot | model |
-| model_amplitude_code7 | 0.6 to 1.3 V | 0.7375 | 0.137 | ss_cold | model |
+| model_kvco | 60 to 240 MHz/V | 88.87 | 28.9 | ff_hot | model |
+| model_amplitude_code0 | 0.6 to 1.3 V | 0.7582 | 0.158 | ss_cold | model |
+| model_amplitude_code7 | 0.6 to 1.3 V | 0.7539 | 0.154 | ss_cold | model |
+| power_corners | at most 22 mW | 18.69 | 3.31 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| power_direct_corners | at most 22 mW | 15.32 | 6.68 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| power_code7_corners | at most 22 mW | 20.6 | 1.4 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| power_code7_direct_corners | at most 22 mW | 17.23 | 4.77 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| flow_electrical | at most 0 violations | 0 | 0 | tt | routed logic (sky130hd) |
+| flow_antenna | at most 0 nets | 0 | 0 | tt | routed logic (sky130hd) |
+| core_current_density | at most 1 | 0.8036 | 0.196 | tt | drawn core (GDS) |
+| primary_symmetry | at most 2 % | 0.6747 | 1.33 | ff_hot | extracted core and bank |
+| secondary_symmetry | at most 2 % | 0.09458 | 1.91 | ff_hot | extracted core and bank |
+| iq_phase_error | at most 2 deg | 0.3105 | 1.69 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_phase_error_mismatch | at most 2 deg | 1.674 | 0.326 | tt sample 8 | extracted quadrature generator |
+| iq_image_rejection | at least 30 dB | 48.71 | 18.7 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_image_rejection_mismatch | at least 30 dB | 36.19 | 6.19 | tt sample 8 | extracted quadrature generator |
+| iq_swing | at least 0.6 V | 0.6302 | 0.0302 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_division | at most 0.001 ratio | 0.0002508 | 0.000749 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_order | at most 0 points | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_pulling | at most 1 MHz | 0.208 | 0.792 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_current | at most 2 mA | 1.654 | 0.346 | tt | extracted quadrature generator |
+| iq_off_current | at most 1 uA | 0.1615 | 0.839 | ff_hot | extracted quadrature generator |
+| model_away_from_corner | at most 1.5 % | 0.3849 | 1.12 | tt | model against extracted core |
+| model_amplitude_agreement | at most 10 % | 6.034 | 3.97 | tt | model against extracted core |
 <!-- end of results table -->
 
-The lower end of the band union has 17 MHz of margin at ff_hot and the upper end 18 MHz at ss_cold. Power is stated at tt only. At the crossing of fast transistors with high passives at 85 C and 1.98 V it reaches 22.47 mW (doc/crossings.md).
+The lower end of the band union has 15.5 MHz of margin at ff_hot and the upper end 6.1 MHz at ss_cold. Power is held at 22 mW at every corner in both LO modes, at code 3 and at code 7. The most is 20.60 mW at ff_hot, code 7, with the quadrature LO on, and 20.43 mW at the crossing of fast transistors with high passives at 85 C and 1.98 V (doc/crossings.md).
 
 ![Frequency against vtune](datasheet_tuning.png)
 
@@ -151,6 +172,22 @@ The image rejection of a receiver driven by lo_i and lo_q follows from their pha
 The table gives the figures at each corner from the same run as the results table: the `iq`, `top` and `iq_block` benches, and the `supply` bench for the code-7 power and the currents (extracted core, bank and quadrature generator, other blocks schematic). Power includes ibias and excludes the LO loads, which draw from the mixer's own supplies, and the self-test logic (RTL).
 
 <!-- corner table: written by doc/plot_datasheet.py from the run's records -->
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Phase error of Q against I, largest (deg) | 0.31 | 0.31 | 0.29 |
+| Image rejection, least (dB) | 48.8 | 50.1 | 48.7 |
+| I and Q swing, least (V peak to peak) | 0.655 | 0.655 | 0.630 |
+| Power, code 3, quadrature LO on (mW) | 16.56 | 14.38 | 18.69 |
+| Power, code 3, direct LO alone (mW) | 13.59 | 11.85 | 15.32 |
+| Power, code 7, quadrature LO on (mW) | 18.32 | 15.93 | 20.60 |
+| Power, code 7, direct LO alone (mW) | 15.34 | 13.41 | 17.23 |
+| Supply current, code 7, quadrature LO on (mA) | 10.18 | 9.84 | 10.40 |
+| Supply current, code 7, direct LO alone (mA) | 8.52 | 8.28 | 8.70 |
+| Supply current, code 3, en low (mA) | 7.21 | 7.03 | 7.35 |
+| Supply current, ibias removed (mA) | 0.124 | 0.081 | 0.200 |
+| LO common mode on lo_p and lo_n (V) | 1.010 | 0.754 | 1.270 |
+| Quadrature generator current, iq_en high (mA) | 1.65 | 1.57 | 1.70 |
+| Quadrature generator current, iq_en low (uA) | 0.001 | 0.000 | 0.161 |
 <!-- end of corner table -->
 
 ![I and Q outputs at tt](datasheet_iq.png)
@@ -186,22 +223,25 @@ rtl/rubvco_model.sv is a real-number SystemVerilog model of the macro for link-b
 
 ```systemverilog
 rubvco_model #(.PARAMS("build/model/ss_cold.params")) vco (
-    .vdd(1.62), .temp(-40.0), .vtune(vtune), .en(en), .band(band),
-    .clk_div(clk_div), .f_vco(f_vco), .amplitude(amplitude), .pn_1mhz(pn_1mhz));
+    .vdd(1.62), .temp(-40.0), .vtune(vtune), .en(en), .iq_en(iq_en), .band(band),
+    .clk_div(clk_div), .clk_i(clk_i), .clk_q(clk_q), .f_vco(f_vco), .amplitude(amplitude),
+    .pn_1mhz(pn_1mhz), .image_rejection_db(image_rejection_db));
 ```
 
 | Port | Unit | Description |
 |---|---|---|
 | vdd, temp, vtune | V, C, V | operating point, real |
-| en, band[2:0] | | core enable and band code |
+| en, iq_en, band[2:0] | | core enable, quadrature enable and band code |
 | f_vco | Hz | oscillation frequency, 0 while en is low |
 | amplitude | V | primary differential peak amplitude |
-| pn_1mhz | dBc/Hz | Leeson-form phase noise at 1 MHz offset |
+| pn_1mhz | dBc/Hz | Leeson-form phase noise at 1 MHz offset with the bias-line term |
 | clk_div | | logic clock at f_vco / 16 |
+| clk_i, clk_q | | quadrature clocks at f_vco / 2 while iq_en is high, clk_q behind clk_i by 90 degrees plus the characterised phase error |
+| image_rejection_db | dB | image rejection from the characterised phase and gain errors of the quadrature generator |
 
 The frequency is the lower root of the coupled-resonator equation, (1 - k²) w⁴ - (w1² + w2²) w² + w1² w2² = 0 with w1² = 1/(L1 C1) and w2² = 1/(L2 C2). L1, L2 and k are the coil model's, taken from its open-circuit impedances over 2.0 to 3.0 GHz. C1 is the large-signal capacitance of the enabled core and its loads at the primary amplitude. C2 is that of the bank at the band code, vtune and the secondary amplitude, which the mode shape sets (V2/V1 = (1 - w² L1 C1)/(w² k √(L1 L2) C2)). The amplitude is (2/π) Itail Rp, limited by the supply, with Rp from the loads, the bank loss seen through the mode shape and the coil resistance. Phase noise is 10 log10[(2 F k T / Ps)(1 + (f / (2 QL 1 MHz))²)], with F = 1 + Si Rp / (4 k T) from the core's noise current Si, Ps = V² / (2 Rp) and QL = w Rp (C1 + (V2/V1)² C2).
 
-The parameters of one corner come from ngspice runs of the blocks through the sign-off netlist at that corner: the extracted core and bank, the other blocks schematic. Each block is driven with a differential sine at 2.44 GHz, and the fundamental of its current gives its capacitance and conductance averaged over the swing, because the varactor and the pair are large-signal (three primary amplitudes, seven tuning voltages and three secondary amplitudes, interpolated linearly in amplitude and along a cubic Hermite curve in vtune, so that Kvco stays continuous). The core's capacitance and tail current also carry a sensitivity to supply (from a run 50 mV higher) and to temperature (from a run 10 C hotter). The bank is characterised at the corner's own supply and temperature only, so use the parameter file of the nearest corner. No parameter comes from the oscillator transients that the model is compared with.
+The parameters of one corner come from ngspice runs of the blocks through the sign-off netlist at that corner: the extracted core and bank, the other blocks schematic. Each block is driven with a differential sine at 2.44 GHz, and the fundamental of its current gives its capacitance and conductance averaged over the swing, because the varactor and the pair are large-signal (three primary amplitudes, seven tuning voltages and three secondary amplitudes, interpolated linearly in amplitude and along a cubic Hermite curve in vtune, so that Kvco stays continuous). Every block (coil, primary loads, bank and core) is also characterised at a supply step and a temperature step, in both directions where the corner allows and inward at the ends of the ranges, so the model follows vdd and temp away from the corner's own conditions. The bias block's .noise at the tail gate gives the bias-line term, and the quadrature generator, driven by a differential sine at the corner, gives its phase and gain errors. No parameter comes from the oscillator transients that the model is compared with.
 
 To make a parameter file, run the `model_fit` bench at the corner you want and take model.params from its run folder:
 
@@ -212,6 +252,6 @@ cp build/model_ss_cold/spec/model_fit/ss_cold/model.params build/model/ss_cold.p
 
 `make model-params` does this at tt and refreshes tests/cases/rubvco_model_tt.params, which the logic bench uses. The file is plain text, one row a parameter, in the order that the model reads it. The model stops with an error if the file is missing or a row is out of order, short or garbled.
 
-The `model` bench compares the model with the macro's transistor transients at codes 0, 3 and 7 and vtune 0.2, 0.8 and 1.4 V at every corner. The largest error is 0.56% (tt, code 0, vtune 0.2 V) against the 1.5% limit, and 0.55% at ss_cold and ff_hot. The model reads a little high everywhere, because each block is characterised with a pure sine while the oscillator's harmonics pull its frequency down slightly. The model's amplitude is within 9.3% of the transistors' (ss_cold, where it reads low) and within 5.1% at tt.
+The `model` bench compares the model with the macro's transistor transients at codes 0, 3 and 7 and vtune 0.2, 0.8 and 1.4 V at every corner, and at code 3, vtune 0.8 V away from the corner's own conditions (1.62 V, 1.98 V, and 27 C at ss_cold and ff_hot or 85 C at tt). The errors are in the results table (rows model_agreement, model_away_from_corner and model_amplitude_agreement). The model reads a little high, because each block is characterised with a pure sine while the oscillator's harmonics pull its frequency down slightly.
 
 The model does not represent start-up, the upper tank mode, pushing through the bank, or jitter on clk_div. A band or vtune change takes effect within one half period of clk_div.
