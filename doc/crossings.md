@@ -87,12 +87,12 @@ One figure that no row holds moves at a crossing. In prescaler_op at ff_hot_lv, 
 
 ## vtune railed
 
-A charge pump that rails holds vtune at 0 V or at vdd, outside the 0.2 to 1.4 V of the tuning range. The `vtune_rail` bench runs the macro at codes 0 and 7 with vtune at each rail and prints the largest voltage across the varactor, pair and bank-switch oxides over 30 to 50 ns. It has no row, so `signoff run` does not run it. It was run at ff_hot with `signoff sim signoff/rubvco.toml vtune_rail --corner ff_hot` and at the two crossings at 1.98 V with `signoff sim signoff/crossings/rubvco_crossings.toml vtune_rail --corner ff_passive_high,ss_cold_hv`, on 2026-12-25 (extracted core and bank, other blocks schematic).
+A charge pump that rails holds vtune at 0 V or at vdd, outside the 0.2 to 1.4 V of the tuning range. The `vtune_rail` bench runs the macro at codes 0 and 7 with vtune at each rail and prints the largest voltage across the varactor, pair and bank-switch oxides over 30 to 50 ns. It has no row, so `signoff run` does not run it. It was run at ff_hot with `signoff sim signoff/rubvco.toml vtune_rail --corner ff_hot` and at the two crossings at 1.98 V with `signoff sim signoff/crossings/rubvco_crossings.toml vtune_rail --corner ff_passive_high,ss_cold_hv --samples 0`, on 2026-12-25 with the circuit of commit c477331 (extracted core, bank and quadrature generator, other blocks schematic).
 
 | Corner | Varactor, vtune 0 V | Varactor, vtune = vdd | Pair, either rail | Bank switch, either rail |
 |---|---|---|---|---|
-| ff_hot (1.98 V, 85 C) | 0.61 V | 2.39 V | 1.25 V | 1.91 V |
-| ff_passive_high (1.98 V, 85 C) | 0.51 V | 2.35 V | 1.14 V | 1.93 V |
-| ss_cold_hv (1.98 V, -40 C) | 0.64 V | 2.38 V | 1.26 V | 1.93 V |
+| ff_hot (1.98 V, 85 C) | 0.57 V | 2.37 V | 1.20 V | 1.91 V |
+| ff_passive_high (1.98 V, 85 C) | 0.48 V | 2.30 V | 1.13 V | 1.92 V |
+| ss_cold_hv (1.98 V, -40 C) | 0.62 V | 2.35 V | 1.25 V | 1.92 V |
 
-The varactor gates sit on the secondary, whose centre tap is vtune, and the well is on vss, so the varactor oxide carries vtune plus the secondary peak (about 0.41 V). With vtune at vdd it reaches 2.39 V, above the 2.0 V that the sign-off holds for every oxide. With vtune at 0 V every oxide stays under 2.0 V. The datasheet therefore gives vtune an absolute maximum of 1.55 V, which keeps the varactor oxide under 2.0 V with the largest secondary peak seen here and 40 mV to spare. The loop filter or the charge pump must clamp vtune at that level.
+The varactor gates sit on the secondary, whose centre tap is vtune, and the well is on vss, so the varactor oxide carries vtune plus the secondary peak (about 0.39 V). With vtune at vdd it reaches 2.37 V, above the 2.0 V that the sign-off holds for every oxide. With vtune at 0 V every oxide stays under 2.0 V. The datasheet therefore gives vtune an absolute maximum of 1.55 V, which keeps the varactor oxide under 2.0 V with the largest secondary peak seen here and 60 mV to spare. The loop filter or the charge pump must clamp vtune at that level.

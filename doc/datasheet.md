@@ -68,7 +68,7 @@ Outside these limits a gate oxide can carry more than 2.0 V. They are not operat
 | Quantity | Limit | Reason |
 |---|---|---|
 | Supply | 1.98 V | the highest supply simulated, where the largest oxide voltage in normal operation is 1.94 V (ff_passive_high, doc/crossings.md) against the 2.0 V held for every oxide |
-| vtune | 0 to 1.55 V | with vtune at vdd (1.98 V) the varactor oxide reaches 2.39 V at ff_hot (`vtune_rail` bench, doc/crossings.md) |
+| vtune | 0 to 1.55 V | with vtune at vdd (1.98 V) the varactor oxide reaches 2.37 V at ff_hot (`vtune_rail` bench, doc/crossings.md) |
 
 A charge pump that rails at vdd exceeds the vtune limit. Clamp the loop filter at 1.55 V, or keep the charge pump's output range inside it. With vtune at 0 V every oxide stays under 2.0 V.
 

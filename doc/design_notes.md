@@ -31,6 +31,8 @@ The largest oxide voltage of the sweep is the gate-to-varactor-well voltage at v
 
 The bias line adds phase noise of its own, because the tail current moves the frequency by up to 17.7 MHz/mA (ff_hot, code 0, vtune 0.2 V). With the bias filter's resistor at L = 125 um (about 125 kohm, a corner near 100 kHz) the tail gate saw 4.4 nV/rtHz at 1 MHz, and ff_hot gave -113.8 dBc/Hz at that point, a bias-line term of -114.2 on a Leeson term of -124.0, past the -116 dBc/Hz stretch row (`signoff run` on a clean clone of b9c7515, 2026-12-25). The resistor's own thermal noise dominates there, and behind the filter it falls as one over the square root of the resistance. The resistor is now L = 500 um (about 500 kohm, a corner near 25 kHz): 2.6 nV/rtHz and -118.6 dBc/Hz at ff_hot, with a bias-line term of -120.0 (`phase_noise`, ff_hot, 2026-12-25). The filter's time constant is then about 6.4 us, which the tail gate never sees in normal use, because en steers the tail current and leaves the gate where it is.
 
+The unused boost units are now switched off at their drains instead of steered to vdd, so the tail gate moves a little at a band change that switches boost units. The `band_change` bench steps the macro from code 3 to code 4 (b2's units on, b1's off) through the band pins' 1 kohm. At ff_hot (`signoff sim signoff/rubvco.toml band_change --corner ff_hot`, 2026-12-25, circuit of commit c477331) the tail gate steps by 11.7 mV, and the amplitude goes from 0.97 V at code 3 to 1.19 V at code 4 with no dip in the 10 ns after the step. With en low across the step and raised at 60 ns, the core reaches 90% of its final amplitude 9.3 ns later, within the 11 to 12 ns of `startup`. The bench has no row and is not run by `signoff run`.
+
 ### Coverage margin
 
 The design target is 25 MHz of margin at both ends of the union at every corner, on the extracted core. It was not reached. Three attempts are recorded, each with `sweep` at ss_cold and ff_hot:
