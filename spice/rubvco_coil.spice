@@ -6,10 +6,10 @@
 * on metal 4 below it (p2, ct2, n2). The coils are not drawn; this model stands
 * for them outside the drawn core.
 *
-*   L1 = L2 = 1.838 nH differential, k = 0.85 between matching branches
+*   L1 = L2 = 1.831 nH differential, k = 0.85 between matching branches
 *   (stacked coils reach 0.7 to 0.92, section 4.2)
 *   Q = 10 at 2.44 GHz for each coil with the other open (coil bench)
-*   Rdc = 2.472 ohm for each whole coil, split like the inductance
+*   Rdc = 2.463 ohm for each whole coil, split like the inductance
 *
 * Each half coil is split into inner, middle and outer branches (0.3, 0.3,
 * 0.4 of its inductance and resistance). The series resistance of a branch
@@ -21,7 +21,7 @@
 * pair sits between matching ports.
 
 .subckt rubvco_coil p1 ct1 n1 p2 ct2 n2 sub
-+ lcoil=1.838n rdc=2.472 kcoil=0.85
++ lcoil=1.831n rdc=2.463 kcoil=0.85
 + cport1=8f cport2=20f cwind=30f
 
 * branch split

@@ -33,6 +33,15 @@ The bias line adds phase noise of its own, because the tail current moves the fr
 
 The unused boost units are now switched off at their drains instead of steered to vdd, so the tail gate moves a little at a band change that switches boost units. The `band_change` bench steps the macro from code 3 to code 4 (b2's units on, b1's off) through the band pins' 1 kohm. At ff_hot (`signoff sim signoff/rubvco.toml band_change --corner ff_hot`, 2026-12-25, circuit of commit c477331) the tail gate steps by 11.7 mV, and the amplitude goes from 0.97 V at code 3 to 1.19 V at code 4 with no dip in the 10 ns after the step. With en low across the step and raised at 60 ns, the core reaches 90% of its final amplitude 9.3 ns later, within the 11 to 12 ns of `startup`. The bench has no row and is not run by `signoff run`.
 
+The varactor drawing took four attempts after the well resistance went into the extraction, each with `bank_ac` and `sweep` at ss_cold (`--samples 0`):
+
+1. Fingers of 1 um (nf = 96) in rows of 24-finger devices gave Q 33.7, 28.3 and 39.2 at tt, ss_cold and ff_hot, but every micron of gate needed its own gate contact, and the secondary's fixed capacitance to vss rose from 149 to 416 fF a side. The bank's code-7 capacitance read 2.005 pF at ss_cold against at most 2.0 pF, so the drawing was dropped without a sweep.
+2. Three-finger devices of 4 um, each in its own ring (32 x 3 a side), gave Q 30.5, 25.0 and 35.9 with 28.7 fF more differential fixed capacitance. At ss_cold the least amplitude read 0.591 V against 0.6 V and the top of the union 2.5877 GHz against 2.60 GHz.
+3. Two-finger devices sharing ring sides (48 x 3 a side), with shorter metal 1 on the ring sides, gave Q 32.6, 27.0 and 38.0 and 18.8 fF more fixed capacitance: 0.627 V and 2.5926 GHz at ss_cold.
+4. The same with fewer gate risers and via stacks, and 1 um between the sec_p and sec_n rows, adds 13.5 fF: Q 32.5, 26.9 and 37.9, least amplitude 0.720 V at tt and 0.628 V at ss_cold, and the top of the union 2.5956 GHz at ss_cold, 4.4 MHz short. The top of the band moves about 0.49 MHz per fF of fixed secondary capacitance there.
+
+The union was then recentred with the coil at 1.838 nH (Rdc 2.472 ohm, the same Q), about 0.8% less inductance than the 1.853 nH before. That left 6.1 MHz at the high end (ss_cold) and 15.5 MHz at the low end (ff_hot). The frequency moved by 0.40% for the 0.81% of inductance, as a plain LC would, so the coil at 1.831 nH (Rdc 2.463 ohm) moves both ends up by about 0.19% and leaves about 11 MHz at each. The model's union row at ff_hot binds next, because the model reads 1.5 MHz higher than the transistors there (2.286 against 2.2845 GHz), so it keeps about 9.6 MHz.
+
 ### Coverage margin
 
 The design target is 25 MHz of margin at both ends of the union at every corner, on the extracted core. It was not reached. Three attempts are recorded, each with `sweep` at ss_cold and ff_hot:
