@@ -105,18 +105,28 @@ def plot_kvco(run, output):
            "tt: model", {"fontsize": 6, "ncol": 4})
 
 
-def phase_noise_figures(run, corner):
-    log = os.path.join(bench_folder(run, "phase_noise", corner), "post.log")
+def printed_figures(run, bench, corner, log_name):
+    """The "name = value" lines that a bench printed into one of its logs at one corner."""
+    log = os.path.join(bench_folder(run, bench, corner), log_name)
     if not os.path.isfile(log):
         raise measure.MeasureError(f"{log} missing")
     values = {}
     with open(log) as handle:
         for line in handle:
-            found = re.match(r"^pn_(\d)_(\d+) = ([-+0-9.eE]+)$", line.strip())
+            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
             if found:
-                values[(int(found.group(1)), int(found.group(2)))] = float(found.group(3))
+                values[found.group(1)] = float(found.group(2))
+    return values
+
+
+def phase_noise_figures(run, corner):
+    values = {}
+    for name, value in printed_figures(run, "phase_noise", corner, "post.log").items():
+        found = re.match(r"^pn_(\d)_(\d+)$", name)
+        if found:
+            values[(int(found.group(1)), int(found.group(2)))] = value
     if len(values) != 16:
-        raise measure.MeasureError(f"{log} holds {len(values)} phase-noise points, expected 16")
+        raise measure.MeasureError(f"phase_noise at {corner} printed {len(values)} points, expected 16")
     return values
 
 
@@ -163,20 +173,6 @@ def plot_iq(run, output):
     axes.plot((time[keep] - start) * 1e9, (table["lo_q_p"] - table["lo_q_n"])[keep], label="lo_q")
     finish(figure, axes, output, "time (ns)", "differential output (V)",
            "tt, code 3, vtune 0.8 V: extracted core, bank and quadrature generator", {"fontsize": 6})
-
-
-def printed_figures(run, bench, corner, log_name):
-    """The "name = value" lines that a bench printed into one of its logs at one corner."""
-    log = os.path.join(bench_folder(run, bench, corner), log_name)
-    if not os.path.isfile(log):
-        raise measure.MeasureError(f"{log} missing")
-    values = {}
-    with open(log) as handle:
-        for line in handle:
-            found = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-            if found:
-                values[found.group(1)] = float(found.group(2))
-    return values
 
 
 def figure_of(values, name, where):
