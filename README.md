@@ -63,14 +63,60 @@ while the bias, buffer and prescaler stay schematic
 (xschem cells netlisted with junction areas). The model is characterised
 from the same netlists at each corner. Each figure is the worst over tt,
 ss_cold and ff_hot (or over the eight mismatch samples at tt, or tt alone
-where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit CI_COMMIT (2026-12-25), verdict SIGNOFF PASS.
+where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit 23cbc08 (2026-12-25), verdict SIGNOFF PASS.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Lower end of the band union | at most 2.30 GHz | 2.289 GHz | ff_hot |
+| Upper end of the band union | at least 2.60 GHz | 2.611 GHz | ss_cold |
+| Band union at tt | no row | 2.161 to 2.717 GHz | tt |
+| Band union under mismatch | at most 2.30, at least 2.60 GHz | 2.162 to 2.717 GHz | tt, 8 samples |
+| Least buffer output, peak to peak | at least 0.6 V | 0.936 V | ss_cold |
+| Points outside the wanted mode | 0 | 0 | every corner |
+| Phase noise at 1 MHz (Leeson-form estimate with the bias-line term) | at most -110 dBc/Hz | -118.6 dBc/Hz | ff_hot |
+| Start-up to 90% of final amplitude | at most 200 ns | 12.1 ns | ss_cold |
+| Frequency of the whole circuit at code 3, 0.8 V | 2.3 to 2.6 GHz | 2.445 GHz | tt |
+| Division ratio of the whole circuit | 15.99 to 16.01 | 15.999 | every corner |
+| Total power including ibias, quadrature LO on | at most 22 mW | 16.58 mW | tt |
+| Power at code 3, quadrature LO on, every corner | at most 22 mW | 18.71 mW | ff_hot |
+| Power at code 7, quadrature LO on, every corner | at most 22 mW | 20.60 mW | ff_hot |
+| Power at code 7, direct LO alone, every corner | at most 22 mW | 17.23 mW | ff_hot |
+| Phase error of Q against I | at most 2 degrees | 0.31 degrees | ss_cold |
+| Phase error of Q against I under mismatch (generator alone) | at most 2 degrees | 1.67 degrees | tt, 8 samples |
+| Image rejection from I and Q | at least 30 dB | 48.8 dB | tt |
+| Image rejection under mismatch (generator alone) | at least 30 dB | 36.2 dB | tt, 8 samples |
+| I and Q swing, peak to peak | at least 0.6 V | 0.629 V | ff_hot |
+| Divide-by-2 ratio error | at most 0.001 | 0.00025 | ss_cold |
+| VCO step when iq_en rises | at most 1 MHz | 0.189 MHz | ss_cold |
+| Quadrature generator current, iq_en high | at most 2.0 mA | 1.65 mA | tt |
+| Quadrature generator current, iq_en low | at most 1 uA | 0.161 uA | ff_hot |
+| Short-gate count against counted edges | 0 | 0 | tt |
+| Supply pushing | at most 30 MHz/V | 6.8 MHz/V | ff_hot |
+| Model frequency against the transistors, codes 0, 3, 7 at 0.2, 0.8, 1.4 V | at most 1.5% | 0.58% | ff_hot |
+| Model frequency away from the corner's own supply and temperature | at most 1.5% | 0.39% | tt |
+| Model amplitude against the transistors | at most 10% | 6.1% | tt |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus |
+| Setup and hold slack of the routed logic (clk_div at 200 MHz, 5% derate) | at least 0 ns | 0.462 ns, 0.094 ns | sky130hd slow and fast corners |
+| Routing, electrical and antenna violations of the logic | 0 | 0, 0, 0 | sky130hd |
+| Loop gain in the wanted mode | at least 2 | 2.38 | ss_cold |
+| Loop gain in the upper mode | at most 0.6 | 0.38 | ff_hot |
+| Primary amplitude, peak differential | 0.6 to 1.3 V | 0.626 to 1.137 V | ss_cold, ff_hot |
+| Largest voltage across a gate oxide | at most 2.0 V | 1.910 V | ff_hot |
+| Lowest terminal of an off bank switch in the sweep | at least 0 V | 0.341 V | ss_cold |
+| Least DC bias of an off bank switch (`bank_op`) | at least 0.6 V | 0.802 V | ss_cold |
+| Largest division error over the sweep | at most 0.01 | 0.0014 | ss_cold |
+| clk_div edges after en falls | 0 | 0 | every corner |
+| Least Vds - Vdsat in the prescaler | at least 50 mV | 72 mV | ss_cold |
+| Parked converter input beyond its trip point | at least 30 mV | 89 mV | tt, 8 samples |
+| Coil Q at 2.44 GHz, primary and secondary | 9.8 to 10.2 | 10.01 and 9.97 | coil model |
+| Model band union (`model_fit`) | at most 2.30, at least 2.60 GHz | 2.290 and 2.625 GHz | ff_hot, ss_cold |
+| Tail-current path of the drawn core against the electromigration limit | at most 1 | 0.80 | drawn core |
+| Capacitance to ground, tank_p against tank_n and sec_p against sec_n | at most 2% | 0.67% and 0.09% | ff_hot, ff_hot |
 
-The band union clears its limits by 15.5 MHz at the low end (ff_hot) and
-6.1 MHz at the high end (ss_cold). The design aims at 40 MHz at both ends,
+The band union clears its limits by 11.2 MHz at the low end (ff_hot) and
+11.1 MHz at the high end (ss_cold). The design aims at 40 MHz at both ends,
 at least 1.5 LSB steps of overlap between adjacent bands (1.46 at ff_hot)
-and a least amplitude of 0.65 V (0.627 V at ss_cold), and reaches none of
+and a least amplitude of 0.65 V (0.626 V at ss_cold), and reaches none of
 the three. The drawn bank holds about 177 fF a side of fixed capacitance on
 the secondary, and the varactors, drawn for a short well path, are the
 lossiest part of the tank. doc/design_notes.md records the attempts. The
@@ -104,7 +150,7 @@ their lumped model.
 |---|---|---|---|
 | rubvco_core | 61.0 x 111.7 um (6,816 um2) | pair interdigitated ABBA in one diffusion with end dummies, primary MIM in two anti-parallel halves, steering with every tail-current strip tapped at both ends and strapped in metal 2, tail and boost units in one array with dummies | `signoff run signoff/rubvco_core.toml`: DRC (Magic and KLayout) clean, LVS matched, pair conductance at the code-3 current 7.43 mS worst (ff_hot) against at least 5.8 mS |
 | rubvco_bank | 248.7 x 72.3 um (17,980 um2) | 12 varactors a side, each as 12 devices of two 4 um fingers in shared n-tap rings, seven mirrored MIM and switch slices with each switch as two mirrored halves, bit drivers and per-bit off bias | `signoff run signoff/rubvco_bank.toml`: DRC clean, LVS matched, code-7 Q 26.9 worst (ss_cold) against at least 20, with the well resistance of the drawn varactors |
-| rubvco_iqdiv | 79.3 x 195.9 um (15,537 um2) | I and Q latches mirrored about one axis with dummies at the ends of each matched row, the clock fed as a balanced tree from the coupling MIMs, four identical output stages and their wires | `signoff run signoff/rubvco_iqdiv.toml`: DRC (Magic and KLayout) clean, LVS matched, phase error of the block alone 0.25 degree worst (tt) against at most 2 degrees |
+| rubvco_iqdiv | 79.3 x 195.9 um (15,537 um2) | I and Q latches mirrored about one axis with dummies at the ends of each matched row, the clock fed as a balanced tree from the coupling MIMs, four identical output stages and their wires | `signoff run signoff/rubvco_iqdiv.toml`: DRC (Magic and KLayout) clean, LVS matched, phase error of the block alone 0.25 degree worst (ff_hot) against at most 2 degrees |
 
 The benches and the bank's own configuration simulate the project's
 extraction: Magic's netlist and capacitances with the fingers of each

@@ -74,76 +74,76 @@ A charge pump that rails at vdd exceeds the vtune limit. Clamp the loop filter a
 
 ## Results
 
-Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core, bank and quadrature generator, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance, and the n-well resistance of the varactors), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis, plus the bias-line term (the tail-gate noise from .noise of the bias block times the frequency sensitivity to tail current, as narrowband FM). The table comes from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit CI_COMMIT (2026-12-25) (verdict SIGNOFF PASS).
+Every row of the specification and of the project is listed with its worst value over tt, ss_cold and ff_hot (and over eight fixed-seed mismatch samples at tt where the row asks for them). The transistor figures come from the drawn core, bank and quadrature generator, extracted by the project (Magic's netlist and capacitances with the fingers of each schematic transistor merged into one instance, and the n-well resistance of the varactors), put back with the coil model, while the bias, buffer and prescaler are xschem schematics with junction areas. Phase noise is a Leeson-form estimate from .noise of the core and the loaded tank Q, because ngspice has no periodic noise analysis, plus the bias-line term (the tail-gate noise from .noise of the bias block times the frequency sensitivity to tail current, as narrowband FM). The table comes from `signoff run signoff/rubvco.toml` in `.ci/run` on a clean clone of commit 23cbc08 (2026-12-25) (verdict SIGNOFF PASS).
 
 <!-- results table: written by doc/plot_datasheet.py from the run's spec/values.csv -->
 | Row | Limit | Result | Margin | Where | Source |
 |---|---|---|---|---|---|
-| coverage_low | at most 2.3 GHz | 2.284 | 0.0155 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
-| coverage_high | at least 2.6 GHz | 2.606 | 0.00612 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
-| buffer_swing | at least 0.6 V | 0.9374 | 0.337 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_low | at most 2.3 GHz | 2.289 | 0.0112 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_high | at least 2.6 GHz | 2.611 | 0.0111 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| buffer_swing | at least 0.6 V | 0.9358 | 0.336 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
 | tank_mode | at most 0 runs | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
-| coverage_low_mismatch | at most 2.3 GHz | 2.158 | 0.142 | tt sample 3 | extracted core, bank and quadrature generator, other blocks schematic |
-| coverage_high_mismatch | at least 2.6 GHz | 2.711 | 0.111 | tt sample 1 | extracted core, bank and quadrature generator, other blocks schematic |
-| buffer_swing_mismatch | at least 0.6 V | 1.02 | 0.42 | tt sample 5 | extracted core, bank and quadrature generator, other blocks schematic |
-| phase_noise | at most -110 dBc/Hz | -113.8 | 3.77 | ff_hot | extracted core and bank, other blocks schematic |
-| phase_noise_stretch (stretch) | at most -116 dBc/Hz | -113.8 | -2.23 | ff_hot | extracted core and bank, other blocks schematic |
-| startup | at most 200 ns | 12.09 | 188 | ss_cold | extracted core and bank, other blocks schematic |
-| function_typical | 2.3 to 2.6 GHz | 2.44 | 0.14 | tt | extracted core, bank and quadrature generator, other blocks schematic |
-| function_corners | 15.99 to 16.01 ratio | 16 | 0.00971 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
-| power | at most 22 mW | 16.56 | 5.44 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_low_mismatch | at most 2.3 GHz | 2.162 | 0.138 | tt sample 3 | extracted core, bank and quadrature generator, other blocks schematic |
+| coverage_high_mismatch | at least 2.6 GHz | 2.717 | 0.117 | tt sample 1 | extracted core, bank and quadrature generator, other blocks schematic |
+| buffer_swing_mismatch | at least 0.6 V | 1.018 | 0.418 | tt sample 5 | extracted core, bank and quadrature generator, other blocks schematic |
+| phase_noise | at most -110 dBc/Hz | -118.6 | 8.57 | ff_hot | extracted core and bank, other blocks schematic |
+| phase_noise_stretch (stretch) | at most -116 dBc/Hz | -118.6 | 2.57 | ff_hot | extracted core and bank, other blocks schematic |
+| startup | at most 200 ns | 12.07 | 188 | ss_cold | extracted core and bank, other blocks schematic |
+| function_typical | 2.3 to 2.6 GHz | 2.445 | 0.145 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| function_corners | 15.99 to 16.01 ratio | 16 | 0.00933 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| power | at most 22 mW | 16.58 | 5.42 | tt | extracted core, bank and quadrature generator, other blocks schematic |
 | selftest_count | at most 0 counts | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
-| pushing_stretch (stretch) | at most 30 MHz/V | 6.76 | 23.2 | ff_hot | extracted core and bank, other blocks schematic |
-| model_agreement | at most 1.5 % | 0.5751 | 0.925 | ff_hot | model against extracted core |
+| pushing_stretch (stretch) | at most 30 MHz/V | 6.787 | 23.2 | ff_hot | extracted core and bank, other blocks schematic |
+| model_agreement | at most 1.5 % | 0.5769 | 0.923 | ff_hot | model against extracted core |
 | logic_bench | at most 0 checks | 0 | 0 | tt | RTL around the model (Icarus) |
 | logic_reset | at most 0 outputs | 0 | 0 | tt | RTL around the model (Icarus) |
 | flow_setup | at least 0 ns | 0.4617 | 0.462 | tt | routed logic (sky130hd) |
 | flow_hold | at least 0 ns | 0.0944 | 0.0944 | tt | routed logic (sky130hd) |
 | flow_route | at most 0 violations | 0 | 0 | tt | routed logic (sky130hd) |
-| coil_q_primary | 9.8 to 10.2 | 10.01 | 0.186 | tt | coil model |
-| coil_q_secondary | 9.8 to 10.2 | 9.968 | 0.168 | tt | coil model |
-| loop_gain_wanted | at least 2 | 2.387 | 0.387 | ss_cold | extracted core and bank, other blocks schematic |
-| loop_gain_upper | at most 0.6 | 0.3799 | 0.22 | ff_hot | extracted core and bank, other blocks schematic |
-| division_everywhere | at most 0.01 | 0.001393 | 0.00861 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
-| amplitude_max | at most 1.3 V | 1.138 | 0.162 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
-| amplitude_min | at least 0.6 V | 0.6269 | 0.0269 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
-| oxide_max | at most 2 V | 1.909 | 0.0905 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| coil_q_primary | 9.8 to 10.2 | 10.01 | 0.188 | tt | coil model |
+| coil_q_secondary | 9.8 to 10.2 | 9.967 | 0.167 | tt | coil model |
+| loop_gain_wanted | at least 2 | 2.385 | 0.385 | ss_cold | extracted core and bank, other blocks schematic |
+| loop_gain_upper | at most 0.6 | 0.3793 | 0.221 | ff_hot | extracted core and bank, other blocks schematic |
+| division_everywhere | at most 0.01 | 0.001388 | 0.00861 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| amplitude_max | at most 1.3 V | 1.137 | 0.163 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| amplitude_min | at least 0.6 V | 0.6261 | 0.0261 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| oxide_max | at most 2 V | 1.91 | 0.0904 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
 | clk_div_static_en_low | at most 0 edges | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
-| off_switch_min | at least 0 V | 0.3401 | 0.34 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| off_switch_min | at least 0 V | 0.3406 | 0.341 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
 | bank_off_bias | at least 0.6 V | 0.8016 | 0.202 | ss_cold | extracted bank |
 | prescaler_headroom | at least 50 mV | 71.94 | 21.9 | ss_cold | schematic (bias, buffer, prescaler) |
 | converter_parked_margin | at least 30 mV | 89.4 | 59.4 | tt sample 6 | schematic (bias, buffer, prescaler) |
 | converter_parked_output | at most 0.18 V | 1.028e-06 | 0.18 | tt sample 5 | schematic (bias, buffer, prescaler) |
-| model_union_low | at most 2.3 GHz | 2.286 | 0.0141 | ff_hot | model |
-| model_union_high | at least 2.6 GHz | 2.62 | 0.0199 | ss_cold | model |
+| model_union_low | at most 2.3 GHz | 2.29 | 0.00972 | ff_hot | model |
+| model_union_high | at least 2.6 GHz | 2.625 | 0.0249 | ss_cold | model |
 | model_band_order | at most 0 codes | 0 | 0 | tt | model |
-| model_kvco | 60 to 240 MHz/V | 88.87 | 28.9 | ff_hot | model |
-| model_amplitude_code0 | 0.6 to 1.3 V | 0.7582 | 0.158 | ss_cold | model |
-| model_amplitude_code7 | 0.6 to 1.3 V | 0.7539 | 0.154 | ss_cold | model |
-| power_corners | at most 22 mW | 18.69 | 3.31 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
-| power_direct_corners | at most 22 mW | 15.32 | 6.68 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| model_kvco | 60 to 240 MHz/V | 89.04 | 29 | ff_hot | model |
+| model_amplitude_code0 | 0.6 to 1.3 V | 0.7574 | 0.157 | ss_cold | model |
+| model_amplitude_code7 | 0.6 to 1.3 V | 0.7531 | 0.153 | ss_cold | model |
+| power_corners | at most 22 mW | 18.71 | 3.29 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| power_direct_corners | at most 22 mW | 15.34 | 6.66 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
 | power_code7_corners | at most 22 mW | 20.6 | 1.4 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
 | power_code7_direct_corners | at most 22 mW | 17.23 | 4.77 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
 | flow_electrical | at most 0 violations | 0 | 0 | tt | routed logic (sky130hd) |
 | flow_antenna | at most 0 nets | 0 | 0 | tt | routed logic (sky130hd) |
 | core_current_density | at most 1 | 0.8036 | 0.196 | tt | drawn core (GDS) |
-| primary_symmetry | at most 2 % | 0.6747 | 1.33 | ff_hot | extracted core and bank |
+| primary_symmetry | at most 2 % | 0.6746 | 1.33 | ff_hot | extracted core and bank |
 | secondary_symmetry | at most 2 % | 0.09458 | 1.91 | ff_hot | extracted core and bank |
-| iq_phase_error | at most 2 deg | 0.3105 | 1.69 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_phase_error | at most 2 deg | 0.3146 | 1.69 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
 | iq_phase_error_mismatch | at most 2 deg | 1.674 | 0.326 | tt sample 8 | extracted quadrature generator |
-| iq_image_rejection | at least 30 dB | 48.71 | 18.7 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_image_rejection | at least 30 dB | 48.79 | 18.8 | tt | extracted core, bank and quadrature generator, other blocks schematic |
 | iq_image_rejection_mismatch | at least 30 dB | 36.19 | 6.19 | tt sample 8 | extracted quadrature generator |
-| iq_swing | at least 0.6 V | 0.6302 | 0.0302 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
-| iq_division | at most 0.001 ratio | 0.0002508 | 0.000749 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_swing | at least 0.6 V | 0.6288 | 0.0288 | ff_hot | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_division | at most 0.001 ratio | 0.0002533 | 0.000747 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
 | iq_order | at most 0 points | 0 | 0 | tt | extracted core, bank and quadrature generator, other blocks schematic |
-| iq_pulling | at most 1 MHz | 0.208 | 0.792 | tt | extracted core, bank and quadrature generator, other blocks schematic |
+| iq_pulling | at most 1 MHz | 0.1888 | 0.811 | ss_cold | extracted core, bank and quadrature generator, other blocks schematic |
 | iq_current | at most 2 mA | 1.654 | 0.346 | tt | extracted quadrature generator |
 | iq_off_current | at most 1 uA | 0.1615 | 0.839 | ff_hot | extracted quadrature generator |
-| model_away_from_corner | at most 1.5 % | 0.3849 | 1.12 | tt | model against extracted core |
-| model_amplitude_agreement | at most 10 % | 6.034 | 3.97 | tt | model against extracted core |
+| model_away_from_corner | at most 1.5 % | 0.3863 | 1.11 | tt | model against extracted core |
+| model_amplitude_agreement | at most 10 % | 6.058 | 3.94 | tt | model against extracted core |
 <!-- end of results table -->
 
-The lower end of the band union has 15.5 MHz of margin at ff_hot and the upper end 6.1 MHz at ss_cold. Power is held at 22 mW at every corner in both LO modes, at code 3 and at code 7. The most is 20.60 mW at ff_hot, code 7, with the quadrature LO on, and 20.43 mW at the crossing of fast transistors with high passives at 85 C and 1.98 V (doc/crossings.md).
+The lower end of the band union has 11.2 MHz of margin at ff_hot and the upper end 11.1 MHz at ss_cold. Power is held at 22 mW at every corner in both LO modes, at code 3 and at code 7. The most is 20.60 mW at ff_hot, code 7, with the quadrature LO on, and 20.43 mW at the crossing of fast transistors with high passives at 85 C and 1.98 V (doc/crossings.md).
 
 ![Frequency against vtune](datasheet_tuning.png)
 
@@ -175,17 +175,17 @@ The table gives the figures at each corner from the same run as the results tabl
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Phase error of Q against I, largest (deg) | 0.31 | 0.31 | 0.29 |
-| Image rejection, least (dB) | 48.8 | 50.1 | 48.7 |
-| I and Q swing, least (V peak to peak) | 0.655 | 0.655 | 0.630 |
-| Power, code 3, quadrature LO on (mW) | 16.56 | 14.38 | 18.69 |
-| Power, code 3, direct LO alone (mW) | 13.59 | 11.85 | 15.32 |
-| Power, code 7, quadrature LO on (mW) | 18.32 | 15.93 | 20.60 |
+| Image rejection, least (dB) | 48.8 | 50.0 | 49.7 |
+| I and Q swing, least (V peak to peak) | 0.653 | 0.653 | 0.629 |
+| Power, code 3, quadrature LO on (mW) | 16.58 | 14.40 | 18.71 |
+| Power, code 3, direct LO alone (mW) | 13.60 | 11.86 | 15.34 |
+| Power, code 7, quadrature LO on (mW) | 18.31 | 15.93 | 20.60 |
 | Power, code 7, direct LO alone (mW) | 15.34 | 13.41 | 17.23 |
-| Supply current, code 7, quadrature LO on (mA) | 10.18 | 9.84 | 10.40 |
+| Supply current, code 7, quadrature LO on (mA) | 10.17 | 9.84 | 10.40 |
 | Supply current, code 7, direct LO alone (mA) | 8.52 | 8.28 | 8.70 |
 | Supply current, code 3, en low (mA) | 7.21 | 7.03 | 7.35 |
 | Supply current, ibias removed (mA) | 0.124 | 0.081 | 0.200 |
-| LO common mode on lo_p and lo_n (V) | 1.010 | 0.754 | 1.270 |
+| LO common mode on lo_p and lo_n (V) | 1.011 | 0.754 | 1.271 |
 | Quadrature generator current, iq_en high (mA) | 1.65 | 1.57 | 1.70 |
 | Quadrature generator current, iq_en low (uA) | 0.001 | 0.000 | 0.161 |
 <!-- end of corner table -->
@@ -215,7 +215,7 @@ The first three rules are the specification's. The window is the project's own r
 
 pass stays low on a short-gate run, because one count is then more than a band step, and it clears when test_mode falls or rst_n is asserted. short_gate is latched when the test starts. In normal mode (test_mode low) band[2:0] follows band_in[2:0], and scan_valid, done and pass are low. The sequence timing and every logic case are in doc/selftest_logic.md.
 
-At tt the model gives long-gate counts of 1070, 1040, 1008, 982, 955, 933, 910 and 891 for codes 0 to 7 at vtune 0.8 V (logic bench, 2026-12-25). Set limit_high and limit_low from the band union that your PLL needs at the test's vtune.
+At tt the model gives long-gate counts of 1068, 1038, 1007, 982, 955, 932, 911 and 891 for codes 0 to 7 at vtune 0.8 V (the nominal case of the `logic` bench in `.ci/run` on a clean clone of 23cbc08, 2026-12-25, with tests/cases/rubvco_model_tt.params). Set limit_high and limit_low from the band union that your PLL needs at the test's vtune.
 
 ## Using the model
 

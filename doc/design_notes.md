@@ -50,14 +50,14 @@ The design target is 25 MHz of margin at both ends of the union at every corner,
 2. Coil at 1.90 nH with the extracted core and bank: 17 and 16 MHz.
 3. One third more varactor (16 devices a side, added to the extracted bank with its wiring scaled) widened the tuning ratio by 0.6%, which would give about 23 MHz at each end. The least primary amplitude fell to 0.587 V at ss_cold, code 7, vtune 1.4 V, under the 0.6 V of the amplitude row, because the varactors are the lossiest part of the tank. The change was not kept.
 
-With the varactor's well resistance modelled and the varactors redrawn for it, the margins shrank again. The design target is now 40 MHz at both ends of the union, at least 1.5 LSB steps of overlap between adjacent bands at every corner and a least amplitude of 0.65 V, inside the power budget. With the coil at 1.838 nH the `sweep` runs of 2026-12-25 (`--samples 0`, extracted core, bank and quadrature generator) give:
+With the varactor's well resistance modelled and the varactors redrawn for it, the margins shrank again. The design target is now 40 MHz at both ends of the union, at least 1.5 LSB steps of overlap between adjacent bands at every corner and a least amplitude of 0.65 V, inside the power budget. With the coil at 1.831 nH, `signoff run` in `.ci/run` on a clean clone of 23cbc08 (2026-12-25, extracted core, bank and quadrature generator) gives:
 
 | Corner | Union | Margin at the binding end | Least overlap | Least amplitude |
 |---|---|---|---|---|
-| ss_cold | 2.048 to 2.606 GHz | 6.1 MHz (high end) | 2.08 steps | 0.627 V |
-| ff_hot | 2.285 to 2.808 GHz | 15.5 MHz (low end) | 1.46 steps | 0.837 V |
+| ss_cold | 2.052 to 2.611 GHz | 11.1 MHz (high end) | 2.08 steps | 0.626 V |
+| ff_hot | 2.289 to 2.813 GHz | 11.2 MHz (low end) | 1.46 steps | 0.836 V |
 
-None of the three targets is met at every corner, while every row is. No attempt at a wider union was made in this release. The two levers recorded above both cost what is short now: more varactor costs amplitude, and a wider LSB costs overlap at ff_hot, where the bands already overlap by only 1.46 steps. The next attempt is less fixed capacitance on the secondary, the varactor gate straps and tap-ring metal that the well repair added (13.5 fF a side).
+None of the three targets is met at every corner, while every row is. The coil was the one attempt at more margin in this release (above), and it balanced the two ends rather than widening the union. The two levers recorded above both cost what is short now: more varactor costs amplitude, and a wider LSB costs overlap at ff_hot, where the bands already overlap by only 1.46 steps. The next attempt is less fixed capacitance on the secondary, the varactor gate straps and tap-ring metal that the well repair added (13.5 fF a side).
 
 The margins of the signed-off circuit are in the README. A wider ratio needs less fixed capacitance on the secondary (a varactor drawn with less gate-strap area) or more tail current at codes 6 and 7 to pay for more varactor.
 
@@ -124,7 +124,7 @@ The extracted generator loads each buffer output with 35.1 fF (20.5 fF on the sc
 | The model's amplitude read up to 9.2% low (`model`, ss_cold, code 7, vtune 1.4 V) | The bank's conductance was measured at 2.44 GHz and used unchanged at 2.0 to 2.2 GHz, while the bank loses its power in series resistances, whose conductance goes with the square of frequency | The conductance is scaled by (f / 2.44 GHz) squared from a bank_freq_hz row. The worst error is 6.0% at tt, 5.7% at ss_cold and 5.1% at ff_hot (`model`, 2026-12-25) |
 | The model bench stopped when the bench harness was split | It copied a fixed list of bench files | It copies each deck with every file that the deck includes, with a test |
 
-The model reads up to 0.56% above the transistor circuit at every corner (`model` bench of the signoff run of 2026-12-25 on commit dfe6c5f, extracted core; up to 0.67% before the fit's window was mended). Each block is characterised with a pure sine at 2.44 GHz, while the oscillator's harmonics flow through the nonlinear capacitances and pull its frequency down a little (the Groszkowski shift), and the loss terms shift it by 0.06 to 0.19%. No correction is fitted, because the parameters must come from the blocks alone.
+The model reads up to 0.58% above the transistor circuit at the corners' own conditions (ff_hot), up to 0.39% away from them, and its amplitude is within 6.1% (`model` bench in `.ci/run` on a clean clone of 23cbc08, 2026-12-25, extracted core, bank and quadrature generator). The first release read up to 0.56% (commit dfe6c5f, extracted core). Each block is characterised with a pure sine at 2.44 GHz, while the oscillator's harmonics flow through the nonlinear capacitances and pull its frequency down a little (the Groszkowski shift), and the loss terms shift it by 0.06 to 0.19%. No correction is fitted, because the parameters must come from the blocks alone.
 
 ## Measurement scripts
 
