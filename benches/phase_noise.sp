@@ -13,9 +13,10 @@ Ren en_src en 1k
 Itest tank_n tank_p dc 0 ac {drive} pulse(0 {1m*kick} 0.5n 20p 20p 100p 1)
 
 * tail-gate step for the frequency sensitivity
-* 10 nA into the filter node raises the tail gate alone by about 1.3 mV
-* through the filter resistor (about 1.5% of tail current) and leaves the
-* buffer sinks where they are. At code 0, tt, against the central slope of
+* 2.5 nA into the filter node raises the tail gate alone by about 1.3 mV
+* through the 500 kohm filter resistor (about 1.5% of tail current) and
+* leaves the buffer sinks where they are. The figures below were read with
+* the same 1.3 mV step through the earlier 125 kohm resistor. At code 0, tt, against the central slope of
 * -20 and +20 nA, it read 4.4% high at vtune 0.2 V, where the term is small
 * (-136 dBc/Hz), and 1.4% low at 1.4 V, where it is largest.
 Itail_step 0 bias_tail dc {tail_step_na*1e-9}
@@ -81,7 +82,7 @@ foreach code 0 1 2 3 4 5 6 7
     * and within 0.1% by 16 ns, so the 18 to 36 ns window keeps 2 ns of margin
     * on the tighter bound. A 60 ns record changed Ps by 0.05% at most.
     alterparam kick=1
-    foreach step_na 0 10
+    foreach step_na 0 2.5
       alterparam tail_step_na=$step_na
       reset
       tran 5p 36n

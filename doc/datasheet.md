@@ -2,7 +2,7 @@
 
 rubvco is a 2.44 GHz LC VCO hard macro on SKY130 for the radio of an industrial sensor node. It covers the 2.40 to 2.4835 GHz ISM band at every corner of process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C), with a buffered differential LO output, a divide-by-16 prescaled clock and a self-test counter that lets a low-speed tester read the frequency of every band.
 
-The resonator is a transformer-coupled tank. A cross-coupled NMOS pair drives the primary coil, and the 3-bit MIM bank and the accumulation-mode varactors sit on the secondary. The secondary has no DC path to the primary, so its centre tap takes vtune straight to the varactor gates, and the switch and varactor parasitics load the primary less. The coils are a lumped model of a stacked pair (1.853 nH each, k = 0.85, Q = 10 at 2.44 GHz) outside the drawn core.
+The resonator is a transformer-coupled tank. A cross-coupled NMOS pair drives the primary coil, and the 3-bit MIM bank and the accumulation-mode varactors sit on the secondary. The secondary has no DC path to the primary, so its centre tap takes vtune straight to the varactor gates, and the switch and varactor parasitics load the primary less. The coils are a lumped model of a stacked pair (1.831 nH each, k = 0.85, Q = 10 at 2.44 GHz) outside the drawn core.
 
 ```
             vdd                           vtune
@@ -142,6 +142,8 @@ Every row of the specification and of the project is listed with its worst value
 | model_away_from_corner | at most 1.5 % | 0.3863 | 1.11 | tt | model against extracted core |
 | model_amplitude_agreement | at most 10 % | 6.058 | 3.94 | tt | model against extracted core |
 <!-- end of results table -->
+
+After that run the `phase_noise` deck's tail-gate step for the frequency sensitivity went from 10 nA to 2.5 nA, so that it moves the gate by about 1.3 mV through the 500 kohm filter resistor as it did through the earlier 125 kohm. Run again at the three corners (`signoff sim signoff/rubvco.toml phase_noise --corner tt,ss_cold,ff_hot`, 2026-12-25), it gives -118.7 dBc/Hz worst (ff_hot, code 0, vtune 0.2 V), against -118.6 in the table.
 
 The lower end of the band union has 11.2 MHz of margin at ff_hot and the upper end 11.1 MHz at ss_cold. Power is held at 22 mW at every corner in both LO modes, at code 3 and at code 7. The most is 20.60 mW at ff_hot, code 7, with the quadrature LO on, and 20.43 mW at the crossing of fast transistors with high passives at 85 C and 1.98 V (doc/crossings.md).
 

@@ -44,7 +44,7 @@ Every sweep record must hold at least one `ox_*` column, so that a deck which lo
 | startup | settle_ns, settle_ns_\<code\> | ns | en edge to the first cycle above 90% of final amplitude that is never followed by one below it |
 | startup | droop_mv, droop_mv_\<code\> | mV | largest change of bias_tail after the en edge |
 | startup | final_v_\<code\> | V | mean cycle amplitude over the last 10% of the record |
-| phase_noise | pn_1mhz_dbc, pn_\<code\>_\<mV\> | dBc/Hz | Leeson-form estimate at 1 MHz offset, worst point and each point |
+| phase_noise | pn_1mhz_dbc, pn_\<code\>_\<mV\> | dBc/Hz | Leeson-form estimate with the bias-line term at 1 MHz offset, worst point and each point |
 | phase_noise | worst_code, worst_mv | code, mV | band code and tuning voltage of the worst point |
 | phase_noise | worst_f_ghz, worst_noise_factor, worst_ql, worst_rp_ohm, worst_ps_mw | GHz, 1, 1, ohm, mW | the terms of the worst estimate |
 | pushing | mhz_per_v, f_\<mV\> | MHz/V, GHz | frequency change over supply change, and each frequency |
@@ -66,6 +66,8 @@ In startup, each cycle is placed at the midpoint of its two rising crossings, so
 In sweep, a bank switch is off when its bit of the point's band code is 0 (bit k of code c is the k-th binary digit of c). off_switch_min_v is the lowest sample of sw_a<k> and sw_c<k> of the off bits over the whole record, start-up included, in both start kinds. A code 7 record has no off switch and is left out. A value below 0 V means that a drain or source junction of an off switch is forward-biased during part of the cycle.
 
 Phase noise is estimated at every band code at both tuning ends (16 points), so the codes with bank switches in both states (1 to 6) are covered as well as codes 0 and 7. The worst estimate is reported with its terms, and every point's estimate is listed. The terms of each point go to stderr as progress messages. The transient of each point is only as long as the amplitude needs to settle before the last half of the record, and the deck states the margin.
+
+Each point also carries the bias-line term. The deck takes the noise voltage on the tail gate at 1 MHz from .noise of the bias block, and the frequency sensitivity to tail current from two operating points of the core 1% apart in tail current. The product is a frequency deviation, turned into a sideband of 10 log10((deviation / 1 MHz)^2 / 2) dBc/Hz as narrowband FM, and the point's estimate is the power sum of the Leeson term and this term. The post script prints both terms of the worst point (worst_leeson, worst_bias) beside their sum.
 
 In phase_noise, Rp and the peak frequency come from the largest sample of \|Z\|, QL from the 3 dB points interpolated on each side of it, and Si from si interpolated at the transient frequency f0, then squared. The AC sweep must reach 3 dB below the peak on both sides and the noise sweep must span f0. The estimate is
 
