@@ -20,7 +20,7 @@ straight to the varactor gates. No bias resistor or coupling capacitor sits in
 the resonator, and the bank switch and varactor parasitics stay off the
 primary. This is the technique that sets rubvco apart from a tank with
 AC-coupled varactors. The coils are a lumped model of a stacked pair outside
-the drawn core (1.853 nH each, k = 0.85, Q = 10 at 2.44 GHz).
+the drawn core (1.831 nH each, k = 0.85, Q = 10 at 2.44 GHz).
 
 ```
             vdd                           vtune
