@@ -219,7 +219,7 @@ with its reason.
 |---|---|---|
 | sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 at 1.4 V kicked at their own upper-mode frequency | band union, least band overlap in LSB steps, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage, lowest off-switch terminal |
 | modes | tank, bias, buffer, AC of the primary with the core enabled | loop gain in the wanted and the upper mode |
-| phase_noise | tank, bias, buffer at every code and both tuning ends | phase noise at 1 MHz with F, QL, Rp and Ps of the worst point |
+| phase_noise | tank, bias, buffer at every code and both tuning ends | phase noise at 1 MHz (Leeson term, bias-line term and their sum) with F, QL, Rp and Ps of the worst point |
 | startup | tank, bias, buffer from an operating point with en low | settling time and tail-gate droop |
 | top | whole macro with the logic, direct LO and then the quadrature LO | frequency, division ratio, power in each LO mode, LO common mode, clk_div after en falls |
 | selftest | whole macro in test mode with the short gate | scan word against the edges counted in the retimed gate |
@@ -227,7 +227,7 @@ with its reason.
 | coil | coil model | L, Q and k at 2.44 GHz |
 | prescaler_op | bias, buffer, prescaler with a static input | Vds - Vdsat of every stacked device, parked converter margin and level |
 | bank_op | bank on the coil's secondary, operating point at every code | least DC bias of an off switch terminal |
-| model | blocks characterised through the signoff netlist, the model in Icarus, the macro at codes 0, 3, 7 and vtune 0.2, 0.8, 1.4 V | largest model frequency error, with every point |
+| model | blocks characterised through the signoff netlist at the corner and at supply and temperature steps, the model in Icarus, the macro at codes 0, 3, 7 and vtune 0.2, 0.8, 1.4 V and at code 3 away from the corner's own supply and temperature | largest model frequency error at the corner and away from it, largest amplitude error, with every point |
 | model_fit | blocks characterised, the model alone at every code | model band union, codes out of order, Kvco at mid band, amplitude at codes 0 and 7 |
 | logic | self-test RTL around the model and the reset test, in Icarus | failures, unknown outputs after reset |
 | flow | self-test RTL through the OpenROAD flow on sky130hd | setup and hold slack, routing violations |
