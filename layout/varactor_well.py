@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
+import merge_fingers
+
 MOS_MODEL = re.compile(r"sky130_fd_pr__pfet_\w+", re.IGNORECASE)
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", re.IGNORECASE)
-SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 # GDS layers of the kit
 NWELL, DIFF, TAP, POLY, NSDM, PSDM = (64, 20), (65, 20), (65, 44), (66, 20), (93, 44), (94, 20)
@@ -30,10 +30,10 @@ def progress(message):
 
 
 def value(text, where):
-    match = NUMBER.fullmatch(text.strip("'\"{}"))
-    if not match:
-        raise WellError(f"{where}: cannot read the number '{text}'")
-    return float(match[1]) * SCALES[match[2].lower()]
+    try:
+        return merge_fingers.value(text, where)
+    except merge_fingers.MergeError as error:
+        raise WellError(str(error))
 
 
 def mean_potential_squares(hole, gates, terms=200):
@@ -116,24 +116,18 @@ def read_varactor_cells(gds):
     return cells
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def add_well(text, cells):
     """Put each varactor (a p-channel device whose drain, source and body are
     one net) in a well node of its own, joined to that net by the well's
     resistance for its finger count."""
     if re.search(r"^\s*rwell_", text, re.IGNORECASE | re.MULTILINE):
         raise WellError("the netlist already holds well resistors")
+    try:
+        lines = merge_fingers.logical_lines(text)
+    except merge_fingers.MergeError as error:
+        raise WellError(str(error))
     output, varactors, resistance_squares = [], 0, []
-    for line in logical_lines(text):
+    for _, line in lines:
         words = line.split()
         if len(words) < 6 or words[0][:1].lower() not in "xm" or not MOS_MODEL.fullmatch(words[5]):
             output.append(line)
