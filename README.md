@@ -145,6 +145,8 @@ the crossings. The results are in doc/crossings.md.
 The core, the bank and the quadrature generator are drawn in Magic Tcl, one script a block, with Magic's device
 generators and explicit wires (`make layout`). The coils stay outside as
 their lumped model.
+The sign-off figures in the table come from each block's extracted layout,
+in the `.ci/run` of 23cbc08 (2026-12-25).
 
 | Cell | Size | Contents | Sign-off |
 |---|---|---|---|
@@ -265,7 +267,9 @@ are not met or not built:
   extracted layout, against the 30 fF planned. The buffer's swing rows hold
   with it.
 - The macro has no power-down. With en low the core's tail current is
-  steered, and the macro still draws 7.2 mA at tt.
+  steered, and the macro still draws 7.21 mA at tt (`supply` bench in the
+  same CI run, extracted core, bank and quadrature generator, other blocks
+  schematic).
 - The bias, buffer and prescaler are not drawn yet, so they are simulated as
   schematics with estimated wire loads.
 
