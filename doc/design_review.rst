@@ -342,6 +342,13 @@ the row says otherwise.
        of overlap at every corner, and the attempts at more margin are
        recorded in doc/design_notes.md.
      - ``sweep`` figure ``overlap_steps`` at every corner.
+   * - 31
+     - README and datasheet applied the tank's oxide row to every device,
+       the generator's mismatch samples to every part, and omitted the bias
+       settling before start-up.
+     - low
+     - Each statement is narrowed, and the bias settling time is given.
+     - Datasheet.
 
 Cases worked through and found sound by the reviewers (power, switch
 on-resistance against tank Q, band overlap, buffer swing, phase noise by the

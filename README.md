@@ -74,7 +74,7 @@ where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci
 | Least buffer output, peak to peak | at least 0.6 V | 0.936 V | ss_cold |
 | Points outside the wanted mode | 0 | 0 | every corner |
 | Phase noise at 1 MHz (Leeson-form estimate with the bias-line term) | at most -110 dBc/Hz | -118.6 dBc/Hz | ff_hot |
-| Start-up to 90% of final amplitude | at most 200 ns | 12.1 ns | ss_cold |
+| Start-up to 90% of final amplitude, with the bias settled | at most 200 ns | 12.1 ns | ss_cold |
 | Frequency of the whole circuit at code 3, 0.8 V | 2.3 to 2.6 GHz | 2.445 GHz | tt |
 | Division ratio of the whole circuit | 15.99 to 16.01 | 15.999 | every corner |
 | Total power including ibias, quadrature LO on | at most 22 mW | 16.58 mW | tt |
@@ -101,7 +101,7 @@ where the specification says so), from `signoff run signoff/rubvco.toml` in `.ci
 | Loop gain in the wanted mode | at least 2 | 2.38 | ss_cold |
 | Loop gain in the upper mode | at most 0.6 | 0.38 | ff_hot |
 | Primary amplitude, peak differential | 0.6 to 1.3 V | 0.626 to 1.137 V | ss_cold, ff_hot |
-| Largest voltage across a gate oxide | at most 2.0 V | 1.910 V | ff_hot |
+| Largest voltage across a gate oxide of the tank (varactors, pair, bank switches) | at most 2.0 V | 1.910 V | ff_hot |
 | Lowest terminal of an off bank switch in the sweep | at least 0 V | 0.341 V | ss_cold |
 | Least DC bias of an off bank switch (`bank_op`) | at least 0.6 V | 0.802 V | ss_cold |
 | Largest division error over the sweep | at most 0.01 | 0.0014 | ss_cold |
@@ -120,9 +120,15 @@ and a least amplitude of 0.65 V (0.626 V at ss_cold), and reaches none of
 the three. The drawn bank holds about 177 fF a side of fixed capacitance on
 the secondary, and the varactors, drawn for a short well path, are the
 lossiest part of the tank. doc/design_notes.md records the attempts. The
-largest oxide voltage is on a bank switch of an on bit at the 1.98 V supply
-of ff_hot, whose gate a clamp in its driver holds about 0.1 V under the
-supply.
+largest oxide voltage of the tank's devices is on a bank switch of an on
+bit at the 1.98 V supply of ff_hot, whose gate a clamp in its driver holds
+about 0.1 V under the supply.
+
+The two quadrature rows under mismatch are eight fixed-seed samples of the
+generator alone at tt, driven by an ideal sine through 200 ohm. Some
+mismatch samples of the whole macro, with the buffer driving the generator,
+exceed 2 degrees of phase error, and some fall below 30 dB of image
+rejection, so neither figure bounds every part.
 
 Phase noise is a Leeson-form estimate from an AC sweep of the loaded tank,
 .noise of the running core and the transient amplitude at every band code
@@ -219,7 +225,7 @@ with its reason.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 at 1.4 V kicked at their own upper-mode frequency | band union, least band overlap in LSB steps, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage, lowest off-switch terminal |
+| sweep | tank, bias, buffer with a mixer-like LO load, whole prescaler, codes 0 to 7 at vtune 0.2 and 1.4 V, codes 0 and 7 at 1.4 V kicked at their own upper-mode frequency | band union, least band overlap in LSB steps, buffer swing, wrong-mode points, division error, largest and least amplitude, largest oxide voltage of the varactors, pair and bank switches, lowest off-switch terminal |
 | modes | tank, bias, buffer, AC of the primary with the core enabled | loop gain in the wanted and the upper mode |
 | phase_noise | tank, bias, buffer at every code and both tuning ends | phase noise at 1 MHz (Leeson term, bias-line term and their sum) with F, QL, Rp and Ps of the worst point |
 | startup | tank, bias, buffer from an operating point with en low | settling time and tail-gate droop |

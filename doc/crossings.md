@@ -95,4 +95,4 @@ A charge pump that rails holds vtune at 0 V or at vdd, outside the 0.2 to 1.4 V 
 | ff_passive_high (1.98 V, 85 C) | 0.48 V | 2.30 V | 1.13 V | 1.92 V |
 | ss_cold_hv (1.98 V, -40 C) | 0.62 V | 2.35 V | 1.25 V | 1.92 V |
 
-The varactor gates sit on the secondary, whose centre tap is vtune, and the well is on vss, so the varactor oxide carries vtune plus the secondary peak (about 0.39 V). With vtune at vdd it reaches 2.37 V, above the 2.0 V that the sign-off holds for every oxide. With vtune at 0 V every oxide stays under 2.0 V. The datasheet therefore gives vtune an absolute maximum of 1.55 V, which keeps the varactor oxide under 2.0 V with the largest secondary peak seen here and 60 mV to spare. The loop filter or the charge pump must clamp vtune at that level.
+The varactor gates sit on the secondary, whose centre tap is vtune, and the well is on vss, so the varactor oxide carries vtune plus the secondary peak (about 0.39 V). With vtune at vdd it reaches 2.37 V, above the 2.0 V that the sign-off holds for the tank's oxides. With vtune at 0 V every oxide of the varactors, the pair and the bank switches stays under 2.0 V. The datasheet therefore gives vtune an absolute maximum of 1.55 V, which keeps the varactor oxide under 2.0 V with the largest secondary peak seen here and 60 mV to spare. The loop filter or the charge pump must clamp vtune at that level.

@@ -63,14 +63,16 @@ ibias->|   bias    |  also feeds the buffer and prescaler sinks
 
 ## Absolute maximum ratings
 
-Outside these limits a gate oxide can carry more than 2.0 V. They are not operating conditions.
+Outside these limits a gate oxide of the tank (the varactors, the pair and the bank switches) can carry more than 2.0 V. They are not operating conditions.
 
 | Quantity | Limit | Reason |
 |---|---|---|
-| Supply | 1.98 V | the highest supply simulated, where the largest oxide voltage in normal operation is 1.94 V (ff_passive_high, doc/crossings.md) against the 2.0 V held for every oxide |
+| Supply | 1.98 V | the highest supply simulated, where the largest oxide voltage of the tank's devices in normal operation is 1.94 V (ff_passive_high, doc/crossings.md) against the 2.0 V held for them |
 | vtune | 0 to 1.55 V | with vtune at vdd (1.98 V) the varactor oxide reaches 2.37 V at ff_hot (`vtune_rail` bench, doc/crossings.md) |
 
-A charge pump that rails at vdd exceeds the vtune limit. Clamp the loop filter at 1.55 V, or keep the charge pump's output range inside it. With vtune at 0 V every oxide stays under 2.0 V.
+The first TSPC stage of the prescaler carries more than 2.0 V at the 1.98 V supply, because its dynamic node is driven past both rails by clock feedthrough.
+
+A charge pump that rails at vdd exceeds the vtune limit. Clamp the loop filter at 1.55 V, or keep the charge pump's output range inside it. With vtune at 0 V every oxide of the tank's devices stays under 2.0 V.
 
 ## Results
 
@@ -143,6 +145,8 @@ Every row of the specification and of the project is listed with its worst value
 | model_amplitude_agreement | at most 10 % | 6.058 | 3.94 | tt | model against extracted core |
 <!-- end of results table -->
 
+The rows iq_phase_error_mismatch and iq_image_rejection_mismatch come from the quadrature generator alone with an ideal drive and do not bound every part (see Quadrature LO and supply). The startup row is measured with the bias settled (see Quadrature LO and supply for the time the bias needs after power-up).
+
 After that run the `phase_noise` deck's tail-gate step for the frequency sensitivity went from 10 nA to 2.5 nA, so that it moves the gate by about 1.3 mV through the 500 kohm filter resistor as it did through the earlier 125 kohm. Run again at the three corners (`signoff sim signoff/rubvco.toml phase_noise --corner tt,ss_cold,ff_hot`, 2026-12-25), it gives -118.7 dBc/Hz worst (ff_hot, code 0, vtune 0.2 V), against -118.6 in the table.
 
 The lower end of the band union has 11.2 MHz of margin at ff_hot and the upper end 11.1 MHz at ss_cold. Power is held at 22 mW at every corner in both LO modes, at code 3 and at code 7. The most is 20.60 mW at ff_hot, code 7, with the quadrature LO on, and 20.43 mW at the crossing of fast transistors with high passives at 85 C and 1.98 V (doc/crossings.md).
@@ -168,6 +172,8 @@ The plots come from the records of the same run, and are drawn with the table by
 ## Quadrature LO and supply
 
 With iq_en high the quadrature generator divides the buffered LO by 2 in a CML master-slave latch pair and drives lo_i and lo_q at half the VCO frequency (1.08 to 1.40 GHz over the corners), with lo_q 90 degrees behind lo_i. Each output is a source follower into its own mixer switching quad. Its input is AC-coupled to lo_p and lo_n and rebiased, and the direct LO on lo_p and lo_n stays in use in both modes. With iq_en low its tails and sinks are off, each latch rests with one output low, and it draws leakage only. Allow about 25 ns after iq_en rises before you use lo_i and lo_q, and expect the VCO to step by well under 1 MHz (row iq_pulling), which the PLL absorbs.
+
+The mismatch rows of the quadrature generator are eight fixed-seed samples of the generator alone at tt, driven by an ideal sine through 200 ohm (`iq_block` bench). Some mismatch samples of the whole macro, with the buffer driving the generator, exceed 2 degrees of phase error, and some fall below 30 dB of image rejection, so neither figure bounds every part.
 
 The image rejection of a receiver driven by lo_i and lo_q follows from their phase and gain errors, IRR = 10 log10[(1 + 2g cos(phi) + g^2) / (1 - 2g cos(phi) + g^2)], with g the ratio of the two swings and phi the deviation of lo_q from 90 degrees behind lo_i.
 
@@ -197,6 +203,8 @@ The table gives the figures at each corner from the same run as the results tabl
 The direct LO (grey) and the I and Q outputs at tt, code 3, vtune 0.8 V, after iq_en has risen (`iq` bench, extracted core, bank and quadrature generator).
 
 With en low the core's tail current is steered to vdd instead of being switched off, so that the tail gate does not move and the core restarts within the start-up time, and the supply current falls only a little. With ibias removed every mirror is off. Note that with ibias removed the buffer outputs rise towards vdd.
+
+The start-up time holds only with the bias settled. When ibias and vdd appear, the tail gate follows the bias filter, about 500 kohm against 12.7 pF of filter capacitor and tail gates (xschem/rubvco_bias.sch), a time constant of about 6.4 us. Reckoned from that time constant, not simulated, the gate comes within 1% of its final value after 4.6 time constants, about 30 us. Raise en no sooner than 30 us after both ibias and vdd are present. With en held high the oscillator may start earlier, but its amplitude is not final until the bias is.
 
 ## Using the test mode
 
